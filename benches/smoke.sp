@@ -1,0 +1,28 @@
+Smoke bench: code 2, 46.875 MHz
+
+.include circuit/storage_array.spice
+.include circuit/delayline.spice
+.include circuit/pointer_logic.spice
+
+* tone from 20 ns, 100 mV peak differential
+.param fin=46.875e6 ton=20n
+vsp vsp 0 sin(0.9 0.05 {fin} {ton})
+vsn vsn 0 sin(0.9 -0.05 {fin} {ton})
+
+* code 2
+vd0 d0 0 {vdd}
+vd1 d1 0 0
+vd2 d2 0 0
+vd3 d3 0 0
+
+.include benches/harness.sp
+
+.control
+set num_threads=1
+save v(outp) v(outn) v(ckl) v(vdd) i(vdd)
+tran 50p 200n
+set wr_singlescale
+set wr_vecnames
+wrdata smoke.txt v(outp) v(outn) v(ckl) v(vdd) i(vdd)
+.endc
+.end

@@ -1,0 +1,112 @@
+Design review
+=============
+
+The plan was reviewed before design started by reviewers who had no part in it. They worked
+concrete cases through it and reported only faults they could show. A second reading of the
+plan against the specification added the last two rows. Each row gives the failing case, the
+fix taken, and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - Per-path offsets taken from block runs with the same seed are independent of the
+       whole circuit's, because mismatch is drawn device by device in netlist order. Two
+       independent spurs agree within 3 dB only about a third of the time.
+     - high
+     - The model takes each sample's offsets from the shorted-input run of the same
+       whole-circuit netlist and seed. Block runs give only gains, bandwidths and noise.
+     - trim bench, model_agreement row, three samples
+   * - 2
+     - Regular-Vt inverters at ss_cold need about 1.77 V for Vtn + |Vtp| and run
+       subthreshold at 1.7 V, so the read bus settles in about 4 ns against a 2.5 ns slot.
+     - high
+     - Every inverter stage uses lvt devices, with the NMOS about five times the PMOS, so
+       that Vm sits near 0.65 V at every corner.
+     - flatness, delay and function rows at ss_cold
+   * - 3
+     - A 0.85 V common mode at ss_cold needs a follower gate bias above the OTA's reach and
+       nearly turns off both halves of an lvt transmission gate.
+     - high
+     - Common mode near 0.65 V, an lvt follower in an isolated p-well with its body on its
+       source, an OTA with an lvt PMOS pair, switches sized on their NMOS half.
+     - cmloop bench prints VG and its margin to VDD at every corner; hd3 row at ss_cold
+   * - 4
+     - Codes 16, 8 and 1 in one 640 ns run leave no 128-sample window at one code, so HD3 is
+       read across a phase step.
+     - high
+     - The delay bench runs code 1 for 128 samples first, then codes 8 and 16 for 32 samples
+       each.
+     - delay bench; spectrum tests with a known HD3
+   * - 5
+     - One trim sample is five 360 ns segments in a row, which at 1 to 5 CPU seconds per
+       simulated nanosecond exceeds the 30-minute default limit of a run.
+     - high
+     - The segments are separate runs of one netlist and seed, so the mismatch is the same
+       in each, and independent segments run side by side. Every bench sets its minutes.
+       The measured rate is in the README.
+     - CI run time
+   * - 6
+     - A drawn sampler bank in a configuration of kind models alone would get no DRC, LVS or
+       extraction.
+     - high
+     - Once drawn, the bank gets its layout key in the models configuration and a
+       configuration of kind analog of its own.
+     - not built yet, listed in signoff/pending
+   * - 7
+     - The read inverter offsets of the 16 cells of a path repeat every 128 samples, miss
+       the Fs/8 bin and are not removed by the per-path trim.
+     - medium
+     - Read inverter PMOS at W=3 L=1 and NMOS at W=8 L=0.5, about 2 mV a side. The trim
+       bench prints the SNDR of the trimmed tone under mismatch.
+     - trim bench, trimmed_sndr_db and the sfdr stretch row
+   * - 8
+     - The follower gates sit on 100 kΩ and 2 pF and settle only after about 1 µs.
+     - medium
+     - PMOS switches short the gate resistors while RSTN is low, and a start-up pull-up
+       helps VG. The benches load the bias block with the real bias networks.
+     - bias_startup and cm_loop_stability rows at every corner
+   * - 9
+     - The noise budget left out the bias resistors at 85 °C, the follower's excess noise
+       and the output gate resistor, and dividing by the gain near DC diverges below the
+       coupling corners.
+     - medium
+     - The figure is the output noise from DC to 200 MHz over the square of the mid-band
+       gain, budgeted at 400 µV.
+     - noise row (not built yet, listed in signoff/pending)
+   * - 10
+     - 300 Ω of poly load at its high corner with 1 pF puts the output pole near 410 MHz at
+       ss_cold.
+     - medium
+     - RL about 270 Ω at 1.1 mA; the amplifier alone measured 544 MHz at ss_cold.
+     - flatness row at ss_cold
+   * - 11
+     - Path offsets recomputed from the kit's mismatch data are about 7 mV, so the
+       untrimmed spur is near -25 dBc.
+     - medium
+     - Trim range of ±63 steps of about 0.5 mV covers 4.5 σ. Paths at the end of the range
+       are reported.
+     - trim bench prints each path's offset and code, and paths_at_limit
+   * - 12
+     - RSTN released within tens of picoseconds of a falling CLKP edge can free some
+       flip-flops of the ring before the edge and others after it, which loses or doubles
+       the token for good.
+     - high
+     - RSTN is retimed by two flip-flops on rising CLKP in clock_gen, so the whole ring is
+       freed 1.25 ns before its next active edge.
+     - not yet swept over a clock period; listed in signoff/pending
+   * - 13
+     - Every test tone repeats in exactly 320 ns, so a cell rewritten with incomplete
+       stage-2 settling already holds its next value. With a 2.25 ns stage-2 time constant
+       at ss_cold, 3.6 % of the old sample stays on path 0.
+     - high
+     - The buffer was doubled and the write switch widened, for a stage-2 time constant of
+       1.2 ns at ss_cold, buffer included (block run, 0.05 % residue after 7.5 ns).
+     - an ss_cold run with filled rows and a tone off the 3.125 MHz grid is not built yet;
+       listed in signoff/pending

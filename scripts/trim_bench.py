@@ -1,0 +1,247 @@
+"""Offset trim bench, one mismatch sample."""
+
+import os
+import resource
+import subprocess
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from sugarcap import trimbench
+from sugarcap.bench import INPUT_AMPLITUDE, corner_vdd, load, output_samples, report
+from sugarcap.measure import MeasureError, spectrum
+from sugarcap.trim import CODE_LIMIT, PATHS, TrimError, trim
+from sugarcap.wave import WaveError
+
+LOW_TONE = 21.875e6
+LOW_BIN = 7
+HIGH_TONE = 46.875e6
+HIGH_BIN = 15
+FRAME = 20e-9
+
+# Take samples two frames after VALID rises. The rows that VALID enables are latched
+# at CKA and CKB and read in the following frame, so the last path reads them about
+# 36 ns after the CKL edge.
+SETTLE = 2 * FRAME
+
+PARENTS = ["circuit/storage_array.spice", "circuit/delayline.spice", "circuit/pointer_logic.spice"]
+HARNESS = "benches/harness.sp"
+
+
+@dataclass
+class Segment:
+    number: int
+    label: str
+    amplitude: float
+    freq: float
+    codes: np.ndarray
+    fund_bin: int = 0
+
+
+@dataclass
+class Result:
+    offsets: np.ndarray
+    values: np.ndarray
+    figures: dict
+
+
+def say(text):
+    print(f"trim: {text}", flush=True)
+
+
+def environment():
+    """Run folder, header and netlist given by signoff."""
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise trimbench.TrimBenchError(f"{', '.join(missing)} not set; run this bench through signoff")
+    folder, header, netlist = (Path(os.environ[name]) for name in names)
+    for path in (header, netlist):
+        if not path.is_file():
+            raise trimbench.TrimBenchError(f"{path}: no such file")
+    return folder, header, netlist
+
+
+class Bench:
+    def __init__(self):
+        self.folder, self.header, self.netlist = environment()
+        self.vdd = corner_vdd()
+        self.decks = []
+
+        # Resolve the project files once, so that every deck names the same paths
+        common = self.folder / "common"
+        common.mkdir(parents=True, exist_ok=True)
+        run_folder = self.folder / "segment0"
+        self.includes = [trimbench.resolve_include(ROOT / name, ROOT, common, run_folder)
+                         for name in PARENTS]
+        self.harness = trimbench.resolve_include(ROOT / HARNESS, ROOT, common, run_folder)
+
+    def start(self, segment):
+        """Write the deck of a segment and start ngspice on it."""
+        folder = self.folder / f"segment{segment.number}"
+        folder.mkdir(parents=True, exist_ok=True)
+        deck = trimbench.segment_deck(self.header, self.netlist, self.includes, self.harness,
+                                      segment.amplitude, segment.freq, segment.codes)
+
+        # Check that the decks differ in parameters alone
+        trimbench.check_same_devices([*self.decks, deck])
+        self.decks.append(deck)
+        (folder / "deck.sp").write_text(deck)
+        (folder / "trim.txt").unlink(missing_ok=True)
+
+        codes = " ".join(f"{code:+d}" for code in segment.codes)
+        say(f"segment {segment.number}, {segment.label}, codes {codes}: started")
+        with open(folder / "ngspice.log", "w") as log:
+            process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder,
+                                       stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
+        return process, time.monotonic()
+
+    def run(self, *segments):
+        """Run up to two segments at once and measure each."""
+        started = []
+        try:
+            for segment in segments:
+                started.append(self.start(segment))
+            codes = [process.wait() for process, _ in started]
+        finally:
+            # Stop a run whose partner could not start
+            for process, _ in started:
+                if process.poll() is None:
+                    process.kill()
+                    process.wait()
+
+        results = []
+        for segment, (_, begun), code in zip(segments, started, codes):
+            say(f"segment {segment.number}: ngspice finished after {time.monotonic() - begun:.0f} s")
+            results.append(self.measure(segment, code))
+        return results
+
+    def measure(self, segment, exit_code):
+        folder = self.folder / f"segment{segment.number}"
+        name = f"segment {segment.number}"
+        text = (folder / "ngspice.log").read_text(errors="replace")
+
+        # Check the run
+        errors = trimbench.log_errors(text)
+        if exit_code != 0 or errors:
+            first = errors[0] if errors else "no message"
+            raise trimbench.TrimBenchError(
+                f"{name}: ngspice exited with {exit_code} ({first}); see {folder / 'ngspice.log'}")
+        if "transient op" in text.lower():
+            say(f"{name}: the operating point converged only through the transient fallback")
+
+        # Check the trim pins
+        pins = [pin for pin, _ in trimbench.pin_parameters(segment.codes)]
+        measures = trimbench.read_measures(text, [trimbench.pin_measure(pin) for pin in pins])
+        levels = {pin: measures[trimbench.pin_measure(pin)] for pin in pins}
+        trimbench.check_pins(levels, segment.codes, self.vdd)
+
+        # Take 128 samples from two frames after VALID
+        data = load(f"segment{segment.number}/trim.txt", extra=["v(valid)"])
+        valid = trimbench.valid_from(data["time"], data["v(valid)"], self.vdd / 2)
+        instants, values, paths = output_samples(data, self.vdd, valid + SETTLE, trimbench.STOP)
+        if instants.size < trimbench.SAMPLES:
+            raise trimbench.TrimBenchError(
+                f"{name}: VALID rose at {valid * 1e9:.1f} ns, which leaves {instants.size} samples "
+                f"before the end of the run, not {trimbench.SAMPLES}")
+        values = values[:trimbench.SAMPLES]
+        offsets = trimbench.window_offsets(values, paths[:trimbench.SAMPLES])
+        say(f"{name}: VALID at {valid * 1e9:.1f} ns, samples from {instants[0] * 1e9:.1f} ns, "
+            f"mean output {np.mean(values) * 1e3:+.2f} mV")
+
+        figures = {}
+        if segment.amplitude:
+            figures = spectrum(values, segment.fund_bin)
+            say(f"{name}: carrier {trimbench.carrier_amplitude(figures) * 1e3:.2f} mV, "
+                f"Fs/8 spur {figures['fs8_spur_dbc']:.1f} dBc in bin {figures['fs8_spur_bin']}, "
+                f"SFDR {figures['sfdr_db']:.1f} dB in bin {figures['sfdr_bin']}, "
+                f"SNDR {figures['sndr_db']:.1f} dB")
+        return Result(offsets, values, figures)
+
+
+def millivolts(values):
+    return " ".join(f"{value * 1e3:+.2f}" for value in values)
+
+
+def main():
+    bench = Bench()
+    seed = os.environ.get("SIGNOFF_SEED", "")
+    say(f"sample {seed} at {os.environ.get('SIGNOFF_CORNER', '')}, {bench.vdd:g} V, "
+        f"{trimbench.STOP * 1e9:.0f} ns a segment")
+    zero = np.zeros(PATHS, dtype=int)
+
+    # Measure the untrimmed offsets and tone
+    shorted, untrimmed = bench.run(
+        Segment(1, "shorted input", 0.0, LOW_TONE, zero),
+        Segment(3, "untrimmed 21.875 MHz tone", INPUT_AMPLITUDE / 2, LOW_TONE, zero, LOW_BIN))
+    tolerance = trimbench.draw_tolerance(shorted.offsets)
+    difference = trimbench.compare_draws(shorted.offsets, untrimmed.offsets, tolerance)
+    say(f"segments 1 and 3 have equal codes and path offsets within {difference * 1e3:.3f} mV "
+        f"(at most {tolerance * 1e3:.3f} mV), so both drew the same mismatch")
+
+    # Scale the nominal step by the measured gain
+    amplitude = trimbench.carrier_amplitude(untrimmed.figures)
+    step = trimbench.nominal_step(amplitude, INPUT_AMPLITUDE)
+    say(f"gain {amplitude / INPUT_AMPLITUDE:.3f}, nominal step {step * 1e3:+.3f} mV per code")
+
+    # Trim, measuring the first codes in segment 2
+    def measure(codes):
+        if not np.any(codes):
+            return shorted.offsets
+        (first,) = bench.run(Segment(2, "shorted input with the first codes", 0.0, LOW_TONE,
+                                     np.asarray(codes)))
+        return first.offsets
+
+    result = trim(measure, step)
+    say(f"fitted step {result.step * 1e3:+.3f} mV per code")
+
+    # Measure the trimmed tones
+    low, high = bench.run(
+        Segment(4, "trimmed 21.875 MHz tone", INPUT_AMPLITUDE / 2, LOW_TONE, result.codes, LOW_BIN),
+        Segment(5, "trimmed 46.875 MHz tone", INPUT_AMPLITUDE / 2, HIGH_TONE, result.codes, HIGH_BIN))
+    difference = trimbench.compare_draws(low.offsets, high.offsets, tolerance)
+    say(f"segments 4 and 5 have equal codes and path offsets within {difference * 1e3:.3f} mV")
+
+    # Print each path
+    predicted = trimbench.predicted_residuals(result.offsets_before, result.codes, result.step)
+    for path in range(PATHS):
+        say(f"path {path}: offset {result.offsets_before[path] * 1e3:+.2f} mV, "
+            f"first code {result.first_codes[path]:+d} gave {result.offsets_after[path] * 1e3:+.2f} mV, "
+            f"code {result.codes[path]:+d}, residual {predicted[path] * 1e3:+.2f} mV predicted, "
+            f"{low.offsets[path] * 1e3:+.2f} mV measured")
+    for path in result.at_limit:
+        needed = -result.offsets_before[path] / result.step
+        say(f"path {path} needs code {needed:+.1f}, so it is clipped at {result.codes[path]:+d}")
+    if np.any(np.abs(result.codes) == CODE_LIMIT):
+        say("one or more codes sit at the end of the range")
+    say(f"offsets before trim (mV): {millivolts(result.offsets_before)}")
+    say(f"offsets after trim (mV): {millivolts(low.offsets)}")
+
+    # Compare the model with the transistors before trim
+    model_error = trimbench.model_error_db(shorted.offsets, untrimmed.figures)
+
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = cpu.ru_utime + cpu.ru_stime
+    say(f"ngspice used {seconds:.0f} CPU s for 5 segments, "
+        f"{seconds / (5 * trimbench.STOP * 1e9):.2f} CPU s per simulated ns")
+
+    report("spur_dbc", low.figures["fs8_spur_dbc"])
+    report("untrimmed_spur_dbc", untrimmed.figures["fs8_spur_dbc"])
+    report("sfdr_db", high.figures["sfdr_db"])
+    report("model_error_db", model_error)
+    report("trimmed_sndr_db", low.figures["sndr_db"])
+    report("paths_at_limit", trimbench.paths_at_limit(result.codes))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (trimbench.TrimBenchError, TrimError, MeasureError, WaveError, OSError) as error:
+        print(f"trim: failed: {error}", file=sys.stderr, flush=True)
+        sys.exit(1)

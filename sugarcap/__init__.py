@@ -1,0 +1,1 @@
+"""Delay line measurements, trim and model."""

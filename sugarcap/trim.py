@@ -1,0 +1,130 @@
+"""Per-path offset trim."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+PATHS = 8
+CODE_LIMIT = 63
+
+
+class TrimError(ValueError):
+    """Trim data that cannot give codes."""
+
+
+@dataclass
+class TrimResult:
+    """Final codes, with the offsets measured at zero codes and at first_codes."""
+
+    codes: np.ndarray
+    first_codes: np.ndarray
+    offsets_before: np.ndarray
+    offsets_after: np.ndarray
+    step: float
+    at_limit: list
+
+
+def _offsets(values, name):
+    array = np.asarray(values, dtype=float)
+    if array.shape != (PATHS,) or not np.all(np.isfinite(array)):
+        raise TrimError(f"{name} must be {PATHS} finite values, got {values!r}")
+    return array
+
+
+def path_offsets(samples, first_path):
+    """Offset of each path relative to the mean of all eight.
+
+    Sample i belongs to path (first_path + i) mod 8, and the samples must
+    cover whole frames.
+    """
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 1 or samples.size < PATHS or samples.size % PATHS:
+        raise TrimError(f"need a whole number of {PATHS}-sample frames, got {samples.size} samples")
+    if not np.all(np.isfinite(samples)):
+        raise TrimError("samples hold NaN or infinite values")
+    integer = isinstance(first_path, (int, np.integer)) and not isinstance(first_path, bool)
+    if not integer or not 0 <= first_path < PATHS:
+        raise TrimError(f"first path must be 0 .. {PATHS - 1}, got {first_path!r}")
+
+    # Average each path over the frames
+    means = samples.reshape(-1, PATHS).mean(axis=0)
+    means = np.roll(means, first_path)
+    return means - means.mean()
+
+
+def codes(offsets, step):
+    """Trim codes round(-offset / step), clipped to +-63, and the paths that clipped.
+
+    step is the signed output change for one code.
+    """
+    offsets = _offsets(offsets, "offsets")
+    if not np.isfinite(step) or step == 0:
+        raise TrimError(f"step must be finite and nonzero, got {step!r}")
+    ideal = np.rint(-offsets / step).astype(int)
+    at_limit = [int(path) for path in np.nonzero(np.abs(ideal) > CODE_LIMIT)[0]]
+    return np.clip(ideal, -CODE_LIMIT, CODE_LIMIT), at_limit
+
+
+def refine_step(offsets_before, offsets_after, codes_applied, step_guess,
+                max_residual=0.2, max_ratio=2.0):
+    """Signed step per code fitted to the offset change that the applied codes made.
+
+    The offsets are relative to their mean, so they are fitted against the
+    codes less their mean. The fit fails when its rms residual exceeds
+    max_residual of the fitted change, or when it differs from step_guess
+    in sign or by more than max_ratio.
+    """
+    before = _offsets(offsets_before, "offsets before")
+    after = _offsets(offsets_after, "offsets after")
+    applied = _offsets(codes_applied, "applied codes")
+    if not np.isfinite(step_guess) or step_guess == 0:
+        raise TrimError(f"step guess must be finite and nonzero, got {step_guess!r}")
+    centred = applied - applied.mean()
+    if not np.any(centred):
+        raise TrimError("the applied codes are all equal, so they cannot show the step")
+
+    # Fit the change against the codes
+    change = after - before
+    step = float(centred @ change / (centred @ centred))
+    fitted = step * centred
+    residual = np.sqrt(np.mean((change - fitted) ** 2))
+    moved = np.sqrt(np.mean(fitted**2))
+    if residual > max_residual * moved:
+        raise TrimError(
+            f"poor step fit: rms residual {residual:.3g} against a change of {moved:.3g}")
+
+    # Compare with the guess
+    ratio = step / step_guess
+    if not 1 / max_ratio <= ratio <= max_ratio:
+        raise TrimError(f"fitted step {step:.4g} disagrees with the expected {step_guess:.4g}")
+    return step
+
+
+def encode(code):
+    """Bits [b0 .. b6] of a TRIMk[6:0] pin set, b6 the sign and b5 .. b0 the magnitude."""
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)):
+        raise TrimError(f"trim code must be an integer, got {code!r}")
+    if abs(code) > CODE_LIMIT:
+        raise TrimError(f"trim code {code} is outside +-{CODE_LIMIT}")
+    magnitude = abs(int(code))
+    return [(magnitude >> bit) & 1 for bit in range(6)] + [int(code < 0)]
+
+
+def trim(measure, step):
+    """Run the two-pass trim with measure(codes) returning the eight path offsets.
+
+    The first pass uses the nominal step, the second the step refined from
+    the offset change that the first codes made.
+    """
+    # Measure untrimmed
+    zero = np.zeros(PATHS, dtype=int)
+    before = _offsets(measure(zero), "offsets with zero codes")
+
+    # Apply the first codes
+    first, _ = codes(before, step)
+    after = _offsets(measure(first), "offsets with the first codes")
+
+    # Refine the step and recompute
+    refined = refine_step(before, after, first, step)
+    final, at_limit = codes(before, refined)
+    return TrimResult(final, first, before, after, refined, at_limit)

@@ -1,0 +1,198 @@
+"""Offset trim tests against a known linear plant."""
+
+import numpy as np
+import pytest
+
+from sugarcap.trim import TrimError, codes, encode, path_offsets, refine_step, trim
+
+OFFSETS = np.array([4.0, -3.0, 1.5, 0.0, -7.0, 2.5, 6.0, -4.0]) * 1e-3
+
+
+def frames(offsets, first_path, count=16, seed=3):
+    """Output samples of count frames, with a 128-sample pattern like that of the read cells."""
+    rng = np.random.default_rng(seed)
+    cells = 1e-3 * rng.standard_normal((16, 8))
+    paths = (first_path + np.arange(8 * count)) % 8
+    pattern = cells[np.arange(8 * count) // 8 % 16, paths]
+    return 0.6 + np.asarray(offsets)[paths] + pattern - cells.mean(axis=0)[paths]
+
+
+# Path offsets
+
+@pytest.mark.parametrize("first_path", [0, 3, 7])
+def test_path_offsets_follow_the_first_path(first_path):
+    result = path_offsets(frames(OFFSETS, first_path), first_path)
+    assert result == pytest.approx(OFFSETS - OFFSETS.mean(), abs=1e-12)
+
+
+def test_path_offsets_of_a_wrong_first_path_are_rotated():
+    result = path_offsets(frames(OFFSETS, 2), 3)
+    assert result == pytest.approx(np.roll(OFFSETS, 1) - OFFSETS.mean(), abs=1e-12)
+
+
+def test_path_offsets_remove_the_common_level():
+    result = path_offsets(np.tile(np.arange(8.0), 2) + 5, 0)
+    assert result == pytest.approx(np.arange(8.0) - 3.5)
+
+
+@pytest.mark.parametrize(
+    "samples, first_path",
+    [
+        (np.zeros(7), 0),
+        (np.zeros(20), 0),
+        (np.zeros((2, 8)), 0),
+        (np.r_[np.zeros(15), np.nan], 0),
+        (np.zeros(16), 8),
+        (np.zeros(16), -1),
+        (np.zeros(16), 1.0),
+    ],
+)
+def test_path_offsets_reject_garbled_input(samples, first_path):
+    with pytest.raises(TrimError):
+        path_offsets(samples, first_path)
+
+
+# Codes
+
+def test_codes_cancel_the_offsets_for_either_sign_of_step():
+    offsets = np.array([2.6, -2.6, 0.2, -0.2, 10.0, -10.0, 0.0, 31.4]) * 1e-3
+    positive, at_limit = codes(offsets, 0.5e-3)
+    assert list(positive) == [-5, 5, 0, 0, -20, 20, 0, -63]
+    assert at_limit == []
+    negative, _ = codes(offsets, -0.5e-3)
+    assert list(negative) == [5, -5, 0, 0, 20, -20, 0, 63]
+
+
+def test_codes_report_clipped_paths_at_both_ends():
+    offsets = np.array([40.0, 0, 0, -33.0, 0, 0, 0, 0]) * 1e-3
+    result, at_limit = codes(offsets, 0.5e-3)
+    assert list(result) == [-63, 0, 0, 63, 0, 0, 0, 0]
+    assert at_limit == [0, 3]
+
+
+@pytest.mark.parametrize(
+    "offsets, step",
+    [
+        (np.zeros(7), 1e-3),
+        (np.r_[np.zeros(7), np.nan], 1e-3),
+        (np.zeros(8), 0.0),
+        (np.zeros(8), np.nan),
+    ],
+)
+def test_codes_reject_garbled_input(offsets, step):
+    with pytest.raises(TrimError):
+        codes(offsets, step)
+
+
+# Step refinement
+
+@pytest.mark.parametrize("step", [0.8e-3, -0.8e-3])
+def test_refine_step_recovers_a_signed_step(step):
+    applied = np.array([-8, 6, -3, 0, 14, -5, -12, 8])
+    before = OFFSETS - OFFSETS.mean()
+    after = OFFSETS + step * applied
+    after = after - after.mean()
+    fitted = refine_step(before, after, applied, step_guess=np.sign(step) * 1e-3)
+    assert fitted == pytest.approx(step, rel=1e-12)
+
+
+def test_refine_step_fails_when_codes_are_equal():
+    with pytest.raises(TrimError, match="all equal"):
+        refine_step(OFFSETS, OFFSETS, np.zeros(8, dtype=int), 1e-3)
+    with pytest.raises(TrimError, match="all equal"):
+        refine_step(OFFSETS, OFFSETS, np.full(8, 5), 1e-3)
+
+
+def test_refine_step_fails_on_a_poor_fit():
+    applied = np.array([-8, 6, -3, 0, 14, -5, -12, 8])
+    after = OFFSETS + 1e-3 * np.roll(applied, 1)
+    with pytest.raises(TrimError, match="poor step fit"):
+        refine_step(OFFSETS, after - after.mean(), applied, 1e-3)
+
+
+@pytest.mark.parametrize("guess", [-1e-3, 3e-3, 0.3e-3, 0.0])
+def test_refine_step_fails_against_a_wrong_guess(guess):
+    applied = np.array([-8, 6, -3, 0, 14, -5, -12, 8])
+    after = OFFSETS + 1e-3 * applied
+    with pytest.raises(TrimError):
+        refine_step(OFFSETS, after - after.mean(), applied, guess)
+
+
+# Pin encoding
+
+@pytest.mark.parametrize(
+    "code, bits",
+    [
+        (0, [0, 0, 0, 0, 0, 0, 0]),
+        (1, [1, 0, 0, 0, 0, 0, 0]),
+        (-1, [1, 0, 0, 0, 0, 0, 1]),
+        (5, [1, 0, 1, 0, 0, 0, 0]),
+        (-5, [1, 0, 1, 0, 0, 0, 1]),
+        (32, [0, 0, 0, 0, 0, 1, 0]),
+        (63, [1, 1, 1, 1, 1, 1, 0]),
+        (-63, [1, 1, 1, 1, 1, 1, 1]),
+        (np.int64(-6), [0, 1, 1, 0, 0, 0, 1]),
+    ],
+)
+def test_encode_gives_sign_and_magnitude(code, bits):
+    assert encode(code) == bits
+
+
+@pytest.mark.parametrize("code", [64, -64, 2.0, "3", None, True])
+def test_encode_rejects_bad_codes(code):
+    with pytest.raises(TrimError):
+        encode(code)
+
+
+# Whole procedure
+
+class Plant:
+    """Path offsets that move by a fixed signed step per code, read through 16 frames."""
+
+    def __init__(self, offsets, step, first_path=5):
+        self.offsets = np.asarray(offsets)
+        self.step = step
+        self.first_path = first_path
+        self.applied = []
+
+    def __call__(self, trim_codes):
+        self.applied.append(np.array(trim_codes))
+        shifted = self.offsets + self.step * np.asarray(trim_codes)
+        return path_offsets(frames(shifted, self.first_path), self.first_path)
+
+
+def test_trim_converges_with_a_negative_step_and_one_path_out_of_range():
+    offsets = OFFSETS.copy()
+    offsets[2] = 70e-3
+    plant = Plant(offsets, step=-0.8e-3)
+    result = trim(plant, step=-0.5e-3)
+
+    # Check the two measurements and the refined step
+    assert len(plant.applied) == 2
+    assert list(plant.applied[0]) == [0] * 8
+    assert list(plant.applied[1]) == list(result.first_codes)
+    assert result.step == pytest.approx(-0.8e-3, rel=1e-9)
+    assert result.offsets_before == pytest.approx(offsets - offsets.mean(), abs=1e-12)
+
+    # Check that every path in range lands within half a step
+    assert result.at_limit == [2]
+    assert result.codes[2] == 63
+    residual = result.offsets_before + result.step * result.codes
+    in_range = np.arange(8) != 2
+    spread = residual[in_range] - residual[in_range].mean()
+    assert np.all(np.abs(spread) <= 0.8e-3)
+    assert np.abs(residual[2] - residual[in_range].mean()) > 5e-3
+
+
+def test_trim_with_a_positive_step_gives_opposite_codes():
+    negative = trim(Plant(OFFSETS, step=-1e-3), step=-1e-3)
+    positive = trim(Plant(OFFSETS, step=1e-3), step=1e-3)
+    assert list(positive.codes) == [-code for code in negative.codes]
+    assert positive.at_limit == negative.at_limit == []
+
+
+def test_trim_fails_on_a_garbled_measurement():
+    with pytest.raises(TrimError):
+        trim(lambda trim_codes: np.zeros(7), step=1e-3)
+    with pytest.raises(TrimError):
+        trim(lambda trim_codes: np.full(8, np.nan), step=1e-3)

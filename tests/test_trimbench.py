@@ -1,0 +1,401 @@
+"""Trim bench tests."""
+
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from sugarcap.measure import spectrum
+from sugarcap.trim import encode
+from sugarcap.trimbench import (
+    SAMPLES, STOP, TrimBenchError, carrier_amplitude, check_pins,
+    check_same_devices, compare_draws, draw_tolerance, log_errors, model_error_db, nominal_step, paths_at_limit,
+    pin_measure, pin_parameters, predicted_residuals, read_measures, resolve_include,
+    segment_deck, valid_from, window_offsets)
+from sugarcap.wave import read_wrdata
+
+OFFSETS = np.array([4.0, -3.0, 1.5, 0.0, -7.0, 2.5, 6.0, -4.0]) * 1e-3
+CODES = [0, 5, -5, 63, -63, 1, -1, 0]
+
+
+def held_output(offsets, amplitude, fund_bin, first_path, phase=0.3):
+    """128 output samples of a coherent tone plus a per-path offset."""
+    n = np.arange(SAMPLES)
+    paths = (first_path + n) % 8
+    tone = amplitude * np.sin(2 * np.pi * fund_bin * n / SAMPLES + phase)
+    return 0.6 + tone + np.asarray(offsets)[paths], paths
+
+
+def pin_levels(codes, vdd=1.8):
+    return {name: bit * vdd for name, bit in pin_parameters(codes)}
+
+
+# Trim pins
+
+def test_pin_parameters_follow_the_encoding():
+    pins = dict(pin_parameters(CODES))
+    assert len(pins) == 56
+    for path, code in enumerate(CODES):
+        assert [pins[f"t{path}_{bit}"] for bit in range(7)] == encode(code)
+    assert pins["t2_6"] == 1 and pins["t1_6"] == 0
+
+
+def test_pin_parameters_reject_a_wrong_count():
+    with pytest.raises(TrimBenchError):
+        pin_parameters(CODES[:7])
+
+
+def test_check_pins_passes_the_set_levels():
+    check_pins(pin_levels(CODES), CODES, 1.8)
+
+
+@pytest.mark.parametrize("pin, level", [("t2_6", 0.0), ("t1_6", 1.8), ("t3_0", 0.9), ("t0_0", 1.8)])
+def test_check_pins_catches_a_wrong_level(pin, level):
+    levels = pin_levels(CODES)
+    levels[pin] = level
+    with pytest.raises(TrimBenchError, match=pin):
+        check_pins(levels, CODES, 1.8)
+
+
+def test_check_pins_catches_swapped_signs():
+    with pytest.raises(TrimBenchError):
+        check_pins(pin_levels([-code for code in CODES]), CODES, 1.8)
+
+
+def test_check_pins_fails_on_a_missing_pin():
+    levels = pin_levels(CODES)
+    del levels["t7_3"]
+    with pytest.raises(TrimBenchError, match="t7_3"):
+        check_pins(levels, CODES, 1.8)
+
+
+# ngspice logs
+
+LOG = """Circuit: Trim bench segment
+Warning: the resistance of r1 is small
+Note: Simulation executed from .control section
+pin_t0_0            =  1.800000e+00
+pin_t0_1 = 0.000000e+00
+"""
+
+
+def test_read_measures_takes_each_value():
+    assert read_measures(LOG, ["pin_t0_0", "pin_t0_1"]) == {"pin_t0_0": 1.8, "pin_t0_1": 0.0}
+
+
+@pytest.mark.parametrize(
+    "text",
+    [
+        LOG.replace("pin_t0_1 = 0.000000e+00", ""),
+        LOG.replace("0.000000e+00", "failed"),
+        LOG.replace("0.000000e+00", "nan"),
+        LOG + "pin_t0_1 = 0.000000e+00\n",
+        "",
+    ],
+)
+def test_read_measures_fails_on_a_missing_or_garbled_value(text):
+    with pytest.raises(TrimBenchError, match="measure pin_t0_"):
+        read_measures(text, ["pin_t0_0", "pin_t0_1"])
+
+
+def test_log_errors_pass_a_clean_log():
+    assert log_errors(LOG) == []
+
+
+@pytest.mark.parametrize(
+    "line",
+    [
+        "Error: unknown subckt: xdut",
+        "doAnalyses: TRAN:  Timestep too small; time = 1.2e-07",
+        "tran simulation(s) aborted",
+        "Error: Could not find include file benches/trim_pins.sp",
+        "meas tran pin_t0_0 find v(t0_0) at=1e-07 failed!",
+        "ERROR: fatal error in ngspice, exit(1)",
+    ],
+)
+def test_log_errors_catch_a_failed_run(line):
+    assert log_errors(LOG + line + "\n") == [line]
+
+
+# VALID
+
+def test_valid_from_interpolates_the_last_rise():
+    t = np.array([0, 10, 20, 30, 40, 50, 60, 70.0]) * 1e-9
+    v = np.array([0, 0, 1.8, 0, 0, 0.9, 1.8, 1.8])
+    assert valid_from(t, v, 0.9) == pytest.approx(50e-9)
+    assert valid_from(t, v, 0.45) == pytest.approx(45e-9)
+
+
+@pytest.mark.parametrize(
+    "v",
+    [
+        [0, 0, 1.8, 1.8, 0],
+        [1.8, 1.8, 1.8, 1.8, 1.8],
+        [0, 0, 0, 0, 0],
+    ],
+)
+def test_valid_from_fails_without_one_final_rise(v):
+    with pytest.raises(TrimBenchError):
+        valid_from(np.arange(5.0), v, 0.9)
+
+
+# Path offsets over a window
+
+@pytest.mark.parametrize("fund_bin, first_path", [(7, 0), (7, 5), (15, 3)])
+def test_window_offsets_are_blind_to_the_tone(fund_bin, first_path):
+    values, paths = held_output(OFFSETS, 0.2, fund_bin, first_path)
+    assert window_offsets(values, paths) == pytest.approx(OFFSETS - OFFSETS.mean(), abs=1e-12)
+
+
+def test_window_offsets_follow_the_path_numbers():
+    values, paths = held_output(OFFSETS, 0.2, 7, 2)
+    shifted = window_offsets(values, (paths + 1) % 8)
+    assert shifted == pytest.approx(np.roll(OFFSETS, 1) - OFFSETS.mean(), abs=1e-12)
+
+
+@pytest.mark.parametrize(
+    "values, paths",
+    [
+        (np.zeros(127), np.arange(127) % 8),
+        (np.zeros(128), np.arange(127) % 8),
+        (np.zeros(128), np.r_[np.arange(64), np.arange(65, 129)] % 8),
+        (np.zeros(128), (7 - np.arange(128)) % 8),
+    ],
+)
+def test_window_offsets_reject_garbled_windows(values, paths):
+    with pytest.raises(TrimBenchError):
+        window_offsets(values, paths)
+
+
+# Equal draws
+
+def test_draw_tolerance_is_a_tenth_of_the_rms_offset():
+    assert draw_tolerance(0.1 + 1e-3 * np.array([1, -1, 1, -1, 1, -1, 1, -1])) == pytest.approx(0.1e-3)
+    with pytest.raises(TrimBenchError):
+        draw_tolerance(OFFSETS[:7])
+    with pytest.raises(TrimBenchError):
+        draw_tolerance(np.full(8, np.nan))
+
+
+def test_compare_draws_gives_the_largest_difference_in_either_order():
+    small = np.zeros(8)
+    small[0], small[7] = 0.2e-3, -0.6e-3
+    assert compare_draws(OFFSETS, OFFSETS + small, 1e-3) == pytest.approx(0.6e-3)
+    assert compare_draws(OFFSETS, OFFSETS + small[::-1], 1e-3) == pytest.approx(0.6e-3)
+    assert compare_draws(OFFSETS + small, OFFSETS, 1e-3) == pytest.approx(0.6e-3)
+
+
+@pytest.mark.parametrize("path", [0, 7])
+def test_compare_draws_fails_on_other_draws(path):
+    other = OFFSETS.copy()
+    other[path] += 1.1e-3
+    with pytest.raises(TrimBenchError, match="same mismatch"):
+        compare_draws(OFFSETS, other, 1e-3)
+    with pytest.raises(TrimBenchError, match="same mismatch"):
+        compare_draws(other, OFFSETS, 1e-3)
+
+
+def test_compare_draws_fails_on_an_independent_draw():
+    other = np.random.default_rng(1).permutation(OFFSETS)
+    with pytest.raises(TrimBenchError, match="same mismatch"):
+        compare_draws(OFFSETS, other, draw_tolerance(OFFSETS))
+
+
+def test_compare_draws_rejects_garbled_offsets():
+    with pytest.raises(TrimBenchError):
+        compare_draws(OFFSETS[:7], OFFSETS[:7], 1e-3)
+    with pytest.raises(TrimBenchError):
+        compare_draws(OFFSETS, np.full(8, np.nan), 1e-3)
+
+
+# Step and residuals
+
+def test_nominal_step_scales_with_the_gain():
+    assert nominal_step(0.2, 0.1) == pytest.approx(1.0e-3)
+    assert nominal_step(0.05, 0.1) == pytest.approx(0.25e-3)
+
+
+@pytest.mark.parametrize("amplitude, input_amplitude", [(0.0, 0.1), (-0.2, 0.1), (np.nan, 0.1), (0.2, 0.0)])
+def test_nominal_step_rejects_a_missing_gain(amplitude, input_amplitude):
+    with pytest.raises(TrimBenchError):
+        nominal_step(amplitude, input_amplitude)
+
+
+def test_predicted_residuals_vanish_for_exact_codes():
+    step = -0.5e-3
+    codes = np.array([8, -6, 3, 0, -14, 5, 12, -8])
+    offsets = -step * codes + 0.1
+    assert predicted_residuals(offsets, codes, step) == pytest.approx(np.zeros(8), abs=1e-15)
+    doubled = predicted_residuals(offsets, codes, -step)
+    assert doubled == pytest.approx(2 * (offsets - offsets.mean()))
+
+
+def test_paths_at_limit_counts_both_ends():
+    assert paths_at_limit([63, -63, 62, -62, 0, 1, -1, 5]) == 2
+    assert paths_at_limit([5, -1, 1, 0, -62, 62, -63, 63]) == 2
+    assert paths_at_limit([0] * 8) == 0
+    with pytest.raises(TrimBenchError):
+        paths_at_limit([63] * 7)
+
+
+# Model against transistors
+
+def test_carrier_amplitude_of_a_known_tone():
+    values, _ = held_output(np.zeros(8), 0.2, 7, 0)
+    assert carrier_amplitude(spectrum(values, 7)) == pytest.approx(0.2, rel=1e-9)
+
+
+@pytest.mark.parametrize("fund_bin", [7, 15])
+def test_model_error_is_zero_for_the_offsets_of_the_samples(fund_bin):
+    path = np.arange(8)
+    offsets = 1e-3 * np.cos(2 * np.pi * path / 8) + 0.4e-3 * np.cos(np.pi * path) + 0.1
+    figures = spectrum(held_output(offsets, 0.1, fund_bin, 6)[0], fund_bin)
+    assert figures["fs8_spur_dbc"] == pytest.approx(-40.0, abs=1e-9)
+    assert model_error_db(offsets, figures) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_model_error_has_the_sign_of_the_model_less_the_transistors():
+    figures = spectrum(held_output(OFFSETS, 0.1, 7, 1)[0], 7)
+    assert model_error_db(2 * OFFSETS, figures) == pytest.approx(20 * np.log10(2), abs=1e-9)
+    assert model_error_db(OFFSETS / 2, figures) == pytest.approx(-20 * np.log10(2), abs=1e-9)
+
+
+def test_model_error_rejects_garbled_offsets():
+    figures = spectrum(held_output(OFFSETS, 0.1, 7, 1)[0], 7)
+    with pytest.raises(ValueError):
+        model_error_db(OFFSETS[:7], figures)
+    with pytest.raises(KeyError):
+        model_error_db(OFFSETS, {"fs8_spur_dbc": -40.0})
+
+
+# Decks
+
+def decks():
+    args = ("/run/header.spice", "/run/cells.spice", ["/root/circuit/delayline.spice"], "/root/harness.sp")
+    return [
+        segment_deck(*args, 0.0, 21.875e6, [0] * 8),
+        segment_deck(*args, 0.0, 21.875e6, CODES),
+        segment_deck(*args, 0.05, 46.875e6, CODES[::-1]),
+    ]
+
+
+def test_segment_decks_differ_in_parameters_alone():
+    check_same_devices(decks())
+
+
+def test_segment_deck_sets_the_codes_after_the_harness():
+    lines = decks()[1].splitlines()
+    assert lines[0] == "Trim bench segment"
+    assert lines.index('.include "/run/header.spice"') < lines.index('.include "/run/cells.spice"')
+    harness = lines.index('.include "/root/harness.sp"')
+    codes = [number for number, line in enumerate(lines) if line.startswith(".param t")]
+    assert len(codes) == 8 and min(codes) > harness
+    assert "set num_threads=1" in lines
+    assert ".param t2_0=1 t2_1=0 t2_2=1 t2_3=0 t2_4=0 t2_5=0 t2_6=1" in lines
+
+
+@pytest.mark.parametrize(
+    "old, new",
+    [
+        ("vsn vsn 0 sin(0.9 {-amp}", "vsn vsn 0 sin(0.9 {amp}"),
+        ("tran 50p", "tran 100p"),
+        ('.include "/run/cells.spice"', '.include "/run/other.spice"'),
+    ],
+)
+def test_check_same_devices_catches_another_line(old, new):
+    first, second, _ = decks()
+    with pytest.raises(TrimBenchError, match="line"):
+        check_same_devices([first, second.replace(old, new)])
+    with pytest.raises(TrimBenchError, match="line"):
+        check_same_devices([second.replace(old, new), first])
+
+
+def test_check_same_devices_catches_an_added_line():
+    first, second, _ = decks()
+    with pytest.raises(TrimBenchError, match="number of lines"):
+        check_same_devices([first, second.replace("* code 1\n", "* code 1\nr1 d0 0 1k\n")])
+
+
+# Project files
+
+def project(tmp_path):
+    root = tmp_path / "root"
+    (root / "benches").mkdir(parents=True)
+    (root / "circuit").mkdir()
+    (root / "build").mkdir()
+    (root / "build" / "logic.vvp").write_text("vvp\n")
+    (root / "benches" / "pins.sp").write_text("* pins\nvt t 0 {t*vdd}\n")
+    (root / "benches" / "harness.sp").write_text("* harness\n.include benches/pins.sp\nr1 t 0 1k\n")
+    (root / "circuit" / "plain.spice").write_text("* plain\n.subckt plain a\nr1 a 0 1k\n.ends\n")
+    (root / "circuit" / "logic.spice").write_text(
+        '* logic\n.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic.vvp"]\n')
+    common = tmp_path / "run" / "common"
+    common.mkdir(parents=True)
+    return root, common, tmp_path / "run" / "segment1"
+
+
+def test_resolve_include_keeps_a_plain_file(tmp_path):
+    root, common, run = project(tmp_path)
+    assert resolve_include(root / "circuit" / "plain.spice", root, common, run) == root / "circuit" / "plain.spice"
+
+
+def test_resolve_include_makes_nested_includes_absolute(tmp_path):
+    root, common, run = project(tmp_path)
+    copy = resolve_include(root / "benches" / "harness.sp", root, common, run)
+    assert copy.parent == common
+    assert f'.include "{root / "benches" / "pins.sp"}"' in copy.read_text().splitlines()
+
+
+def test_resolve_include_links_the_cosimulation_file(tmp_path):
+    root, common, run = project(tmp_path)
+    copy = resolve_include(root / "circuit" / "logic.spice", root, common, run)
+    assert 'sim_args=["../common/logic.vvp"]' in copy.read_text()
+    assert (common / "logic.vvp").resolve() == (root / "build" / "logic.vvp").resolve()
+
+
+@pytest.mark.parametrize("missing", ["benches/pins.sp", "build/logic.vvp"])
+def test_resolve_include_fails_on_a_missing_file(tmp_path, missing):
+    root, common, run = project(tmp_path)
+    (root / missing).unlink()
+    name = "benches/harness.sp" if missing.endswith(".sp") else "circuit/logic.spice"
+    with pytest.raises(TrimBenchError, match="no such file"):
+        resolve_include(root / name, root, common, run)
+
+
+# ngspice
+
+def test_ngspice_takes_the_codes_over_the_harness_defaults(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+
+    # Stand-in harness with the pin sources and the saved nodes
+    root, common, run = project(tmp_path)
+    pins = "\n".join(f".param {name}=0\nv{name} {name} 0 {{{name}*vdd}}" for name, _ in pin_parameters([0] * 8))
+    (root / "benches" / "pins.sp").write_text(f"* pins\n{pins}\n")
+    (root / "benches" / "harness.sp").write_text(
+        "* harness\n.include benches/pins.sp\n"
+        "rp vsp outp 1k\nrn vsn outn 1k\nvc ckl 0 0\nvv valid 0 0\n")
+    (tmp_path / "header.spice").write_text(".param vdd=1.8\n")
+    (tmp_path / "cells.spice").write_text("* no cells\n")
+    harness = resolve_include(root / "benches" / "harness.sp", root, common, run)
+    deck = segment_deck(tmp_path / "header.spice", tmp_path / "cells.spice", [], harness,
+                        0.05, 21.875e6, CODES)
+    run.mkdir()
+    (run / "deck.sp").write_text(deck)
+
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run, capture_output=True, text=True,
+                          timeout=120)
+    text = done.stdout + done.stderr
+    assert done.returncode == 0 and log_errors(text) == []
+    names = [name for name, _ in pin_parameters(CODES)]
+    measures = read_measures(text, [pin_measure(name) for name in names])
+    check_pins({name: measures[pin_measure(name)] for name in names}, CODES, 1.8)
+
+    # Check the tone on the saved nodes
+    data = read_wrdata(run / "trim.txt", ["v(outp)", "v(outn)", "v(ckl)", "v(valid)"])
+    assert data["time"][-1] == pytest.approx(STOP)
+    late = data["time"] > 40e-9
+    difference = data["v(outp)"][late] - data["v(outn)"][late]
+    assert np.max(difference) == pytest.approx(0.1, rel=1e-3)
+    assert np.min(difference) == pytest.approx(-0.1, rel=1e-3)
