@@ -9,11 +9,11 @@ Code gain bench: code 16 then code 1, 96.875 MHz
 vsp vsp 0 sin(0.9 0.05 {fin} {ton})
 vsn vsn 0 sin(0.9 -0.05 {fin} {ton})
 
-* DELAY = 15 until 462 ns, then 0
-vd0 d0 0 pwl(0 {vdd} 462n {vdd} 462.1n 0)
-vd1 d1 0 pwl(0 {vdd} 462n {vdd} 462.1n 0)
-vd2 d2 0 pwl(0 {vdd} 462n {vdd} 462.1n 0)
-vd3 d3 0 pwl(0 {vdd} 462n {vdd} 462.1n 0)
+* DELAY = 15 until 450 ns, then 0, midway between CKL edges
+vd0 d0 0 pwl(0 {vdd} 450n {vdd} 450.1n 0)
+vd1 d1 0 pwl(0 {vdd} 450n {vdd} 450.1n 0)
+vd2 d2 0 pwl(0 {vdd} 450n {vdd} 450.1n 0)
+vd3 d3 0 pwl(0 {vdd} 450n {vdd} 450.1n 0)
 
 .include benches/harness.sp
 

@@ -9,18 +9,19 @@ Delay bench: code 1, then codes 8 and 16, 46.875 MHz
 vsp vsp 0 sin(0.9 0.05 {fin} {ton})
 vsn vsn 0 sin(0.9 -0.05 {fin} {ton})
 
-* DELAY = code - 1: 0 until 422 ns, 7 until 527 ns, then 15
-vd0 d0 0 pwl(0 0 422n 0 422.1n {vdd})
-vd1 d1 0 pwl(0 0 422n 0 422.1n {vdd})
-vd2 d2 0 pwl(0 0 422n 0 422.1n {vdd})
-vd3 d3 0 pwl(0 0 527n 0 527.1n {vdd})
+* DELAY = code - 1: 0 until 428 ns, 7 until 508 ns, then 15
+* Each change falls midway between CKL edges and reaches the output 1.5 frames later.
+vd0 d0 0 pwl(0 0 428n 0 428.1n {vdd})
+vd1 d1 0 pwl(0 0 428n 0 428.1n {vdd})
+vd2 d2 0 pwl(0 0 428n 0 428.1n {vdd})
+vd3 d3 0 pwl(0 0 508n 0 508.1n {vdd})
 
 .include benches/harness.sp
 
 .control
 set num_threads=1
 save v(outp) v(outn) v(ckl)
-tran 50p 632n
+tran 50p 615n
 set wr_singlescale
 set wr_vecnames
 wrdata delay.txt v(outp) v(outn) v(ckl)

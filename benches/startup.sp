@@ -25,6 +25,19 @@ xdn sumn VDD VSS sum_driver
 xclp outp VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 xcln outn VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 
+* Hang the gates of the eight paths' trim DAC mirrors on NBT
+xtl NBT VSS trim_load
+
+.subckt trim_load nbt VSS
+xd0 VSS nbt VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd1 VSS nbt VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd2 VSS nbt VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xd3 VSS nbt VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 m=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xd4 VSS nbt VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 m=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xd5 VSS nbt VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=1 m=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+cw nbt VSS 200f $ estimated wire load across the bank
+.ends trim_load
+
 * Model one tracking sampler and seven idle ones
 .subckt sampler_load in VDD VSS
 xtn in VDD hold VSS sky130_fd_pr__nfet_01v8_lvt W=5.5 L=0.15 ad=1.595 as=1.595 pd=11.58 ps=11.58

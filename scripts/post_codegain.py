@@ -7,8 +7,9 @@ from sugarcap.measure import tone_gain
 
 FREQ = 96.875e6
 
-# Code 16 reads from about 395 ns; code 1 from the frame after the change at 462 ns
-WINDOWS = {16: (400e-9, 460e-9), 1: (485e-9, 545e-9)}
+# Code 16 reads valid rows from about 376 ns. The change to code 1 at 450 ns is taken at
+# the CKL edge at 458 ns and reaches the output about 18 ns later.
+WINDOWS = {16: (380e-9, 474e-9), 1: (478e-9, 545e-9)}
 
 data = load("codegain.txt")
 gains = {}

@@ -10,11 +10,12 @@ FUND_BIN = 15
 TONE_ON = 80e-9
 FRAME = 20e-9
 
-# Windows of the deck, clear of the code changes at 422 and 527 ns
+# Windows of the deck. A code change at 428 or 508 ns is taken at the next CKL edge
+# (438 or 518 ns) and reaches the output about 18 ns later.
 ONSET_WINDOW = (75e-9, 140e-9)
-CODE1_WINDOW = (100e-9, 420e-9)
-CODE8_WINDOW = (445e-9, 525e-9)
-CODE16_WINDOW = (550e-9, 630e-9)
+CODE1_WINDOW = (115e-9, 434e-9)
+CODE8_WINDOW = (455e-9, 534e-9)
+CODE16_WINDOW = (535e-9, 614e-9)
 
 vdd = corner_vdd()
 data = load("delay.txt")
