@@ -1,7 +1,11 @@
 * Whole-circuit harness
 
-* The deck sets tstart of the tone, DELAY sources d0 to d3, and
-* the input sources vsp and vsn before including this file.
+* The deck sets the input sources vsp and vsn and the DELAY sources d0 to d3
+* before including this file.
+
+* KLU factors the whole circuit about twice as fast as the default solver. It is kept to
+* these decks because it gave a false operating point on the bias block alone at ff_hot.
+.options klu
 
 * supplies
 vdd vdd 0 {vdd}

@@ -16,7 +16,7 @@ xvgo VGO VGO VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 
 
 * Set the trim DAC reference
 xnbtp NBT pb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=2 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 16 uA, charges the DAC gates within 0.2 us
-xnbt NBT NBT VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.6 uA a finger, the DAC LSB
+xnbt NBT NBT VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 m=30 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.53 uA a finger, the DAC LSB
 
 * Set the signal common mode
 xvmn vm vm VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit inverter, 52 uA

@@ -19,7 +19,7 @@ xclk CLKP CLKN RSTN
 + CKA CKAB CKB CKBB CKL VDD VSS clock_gen
 
 * stage 1
-* supplies lead the long port lists, because ngspice substitutes the vdd parameter
+* supplies come first in long port lists, because ngspice substitutes the vdd parameter
 * for a node of that name placed after the 99th node of a line
 xsb VDD VSS FP FN
 + P0 P1 P2 P3 P4 P5 P6 P7 P0B P1B P2B P3B P4B P5B P6B P7B

@@ -31,8 +31,8 @@ xlpn WN WN lhn VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58
 xlnn WN WN lln VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xlln lln EN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* trim DAC, binary sinks mirrored from NBT (1.6 uA a W=1 L=1 finger)
-* LSB 1.6 uA moves a write bus by about 0.5 mV at tt
+* trim DAC, binary sinks mirrored from NBT (0.53 uA a W=1 L=1 finger)
+* LSB 0.53 uA moves a write bus by about 0.5 mV at tt
 xd0 s0 NBT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd1 s1 NBT VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xd2 s2 NBT VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -45,6 +45,53 @@ Whole-circuit simulation rate
    rejects time steps after the Icarus bridge has advanced, and the run stops with a time
    reversal error in the bridge, so trtol stays at 1.
 
+Supply lost in long port lists
+   The first row driver (166 ports), storage array (162) and sampler bank (109) ran with
+   their VDD port unconnected, so every row line sat near 0.1 V and no read inverter or load
+   worked. ngspice replaced the node name vdd with the vdd parameter that signoff defines
+   whenever it stood after the 99th node of a line, and made it a new floating node. A
+   standalone deck with 99 nodes before vdd showed the same. The row driver is now one group
+   of 32 latches, used twice, the storage array is the 16 cells of one path, used eight
+   times, and the sampler bank takes VDD and VSS first.
+
+Output amplifier driven out of its operating point at reset release
+   The operating point left the group A row latches, which are dynamic, with arbitrary
+   states, so read inverters pulled the read buses and the sum nodes to 0.13 V. When the
+   right rows took over after reset, the sum nodes stepped by 0.5 V through the 1 pF coupling
+   capacitors, and the amplifier recovered with its 100 ns gate time constant. The first
+   whole-circuit run at tt gave a gain of -26 dB. Both row latch clocks are now held high
+   while the retimed reset is active, so every latch takes the all-zero ROW of the logic in
+   reset and the sum nodes sit at Vm when RSTN rises.
+
+Time reversal in the Icarus bridge
+   With the row latches working, the first whole-circuit runs stopped with "time reversal in
+   Icarus Shim VPI" about 1 ns after each CKL edge, when ngspice rejected a time step after
+   the logic had advanced. The bridge accepts a step back of up to one tick of the Verilog
+   precision, which was 1 ps. The pointer logic now has a 100 ps precision, well inside its
+   5 ns output budget.
+
+Code changes read too early
+   The first delay bench changed the code at 422 and 527 ns and took its code-8 window at
+   445 ns, but a new code is taken at the next CKL edge and reaches the output about 18 ns
+   later, so the window held old-code samples and the sine fit failed. The changes now fall
+   midway between CKL edges, at 428 and 508 ns, with windows from 455 and 535 ns. The code
+   gain bench got the same correction.
+
+Trim bench too long for CI
+   The first trim bench ran its five segments in three steps (offsets and untrimmed tone,
+   then the first codes, then the trimmed tones), which put about 1.3 us of whole-circuit
+   simulation in sequence for each mismatch sample, over an hour of CI. The step is now
+   fitted to a run with a known pattern of ±16 codes that runs beside the untrimmed runs, so
+   each sample needs two steps.
+
+Trim step three times too large
+   The first trim bench at tt fitted a step of 2.1 to 2.5 mV per code at the output, about
+   1.5 mV referred to the input, three times the 0.5 mV of the specification, and its step
+   check stopped the procedure. The write bus of a path has about 900 Ω at tt, not the
+   300 Ω first estimated. The LSB is now 0.53 uA (NBT reference of 16 uA into 30 fingers).
+   The same run showed that a tone moves a path's mean by up to 0.7 mV, more than the first
+   draw check allowed, so that check now takes a quarter of the rms offset or 1 mV.
+
 Front end and bias
 ------------------
 

@@ -1,10 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design started by reviewers who had no part in it. They worked
-concrete cases through it and reported only faults they could show. A second reading of the
-plan against the specification added the last two rows. Each row gives the failing case, the
-fix taken, and the run that covers it.
+The table lists the faults found in the plan before design started. Each was shown with a
+concrete failing case, and each row gives the fix taken and the run that covers it. Rows 12
+and 13 came from a second reading of the plan against the specification.
 
 .. list-table::
    :header-rows: 1
@@ -100,7 +99,8 @@ fix taken, and the run that covers it.
      - high
      - RSTN is retimed by two flip-flops on rising CLKP in clock_gen, so the whole ring is
        freed 1.25 ns before its next active edge.
-     - not yet swept over a clock period; listed in signoff/pending
+     - resetsweep bench: nine releases 0.25 ns apart across a clock period, token count
+       within 0.011 of one at every corner (reset_release row of the project)
    * - 13
      - Every test tone repeats in exactly 320 ns, so a cell rewritten with incomplete
        stage-2 settling already holds its next value. With a 2.25 ns stage-2 time constant
@@ -108,5 +108,6 @@ fix taken, and the run that covers it.
      - high
      - The buffer was doubled and the write switch widened, for a stage-2 time constant of
        1.2 ns at ss_cold, buffer included (block run, 0.05 % residue after 7.5 ns).
-     - an ss_cold run with filled rows and a tone off the 3.125 MHz grid is not built yet;
-       listed in signoff/pending
+     - settling bench at ss_cold: filled rows, 48.4375 MHz, stage2_settling row of the
+       project (1 % limit on any path's departure from the mean of the eight). The first
+       run gave 2.54 % on path 1, which is listed in signoff/pending.

@@ -11,7 +11,7 @@ the TRIMk[6:0] pins of path k.
 Bit       Function
 ========  ===================================================================
 6         Sign. Low sinks from WP, high sinks from WN.
-5 to 0    Magnitude, binary weighted, 0.8 uA LSB into the write bus.
+5 to 0    Magnitude, binary weighted, 0.53 uA LSB into the write bus.
 ========  ===================================================================
 
 A code runs from -63 to +63 in steps of about 0.5 mV referred to the input at tt, so the
@@ -26,10 +26,14 @@ The trim is found from the output alone, with the input shorted:
 1. With all codes at zero, the held output of each path is averaged over 16 frames. Each
    path is read through 16 storage cells in turn, so this average includes the mean offset
    of its cells. The offsets are taken relative to the mean of all eight paths.
-2. The offsets are divided by the nominal step and rounded to give the first codes, which
-   are applied and measured again in the same way.
-3. The step is fitted to the change that the first codes made, and the final codes are
-   computed from the untrimmed offsets with the fitted step.
+2. In a second run, codes of +16 on the even paths and -16 on the odd ones are applied and
+   the offsets measured in the same way. The step is fitted to the change that this known
+   pattern made.
+3. The final codes are the untrimmed offsets divided by the fitted step, rounded.
+
+The calibration run does not depend on the first one, so both run side by side. A trim that
+first applied codes computed from a nominal step and then corrected the step would need
+one more run in sequence, which the CI time does not allow.
 
 The fit fails when its rms residual exceeds a fifth of the fitted change, or when the fitted
 step differs from the nominal one in sign or by more than a factor of 2. A path that needs
@@ -53,7 +57,7 @@ the trim pins). It checks that before each run starts.
 Segment  Input                       Codes        Used for
 =======  ==========================  ===========  ==========================================
 1        shorted (both sides 0.9 V)  zero         untrimmed path offsets
-2        shorted                     first codes  fitted step
+2        shorted                     ±16          fitted step
 3        21.875 MHz tone             zero         untrimmed Fs/8 spur, gain, model agreement
 4        21.875 MHz tone             final codes  Fs/8 spur and SNDR after trim
 5        46.875 MHz tone             final codes  SFDR after trim
@@ -63,16 +67,19 @@ The tones are 100 mV peak differential through the 50 Ω source resistors of the
 and start 20 ns into the run, after reset has been released. Each segment simulates 440 ns
 and takes 128 output samples, one per 2.5 ns slot, from two frames after VALID rises. The
 128 samples hold whole cycles of both tones (bins 7 and 15), so a tone averages out of each
-path's mean. Segments 1 and 3 run together, then segment 2, then segments 4 and 5 together.
-No more than two ngspice processes run at once, each on one thread.
+path's mean. Segments 1, 2 and 3 run together, then segments 4 and 5 together. Each ngspice
+process runs on one thread. The decks select the KLU solver, which runs the whole circuit
+several times faster than the default one, and take device bypass from the options of the
+configuration.
 
 The nominal step is the 0.5 mV input-referred LSB multiplied by the gain that segment 3
 measures (its carrier amplitude over the 100 mV input), with a positive sign.
 
 Two checks show that the runs of a sample drew the same mismatch. Segments 1 and 3 have equal
-codes, and no path offset may differ between them by more than a tenth of the rms untrimmed
-offset. The same holds for segments 4 and 5. Runs with independent draws differ by about 1.4
-times the rms offset.
+codes, and no path offset may differ between them by more than a quarter of the rms untrimmed
+offset, or 1 mV where that is larger. The same holds for segments 4 and 5. A tone moves a
+path's mean by up to about 0.7 mV through the even-order distortion of the path, while runs
+with independent draws differ by about 1.4 times the rms offset.
 
 Running the bench
 -----------------
@@ -85,9 +92,12 @@ root:
    iverilog -g2012 -o build/delay_control.vvp rtl/delay_control.sv rtl/delay_control_cosim.sv
    signoff sim signoff/delayline.toml trim --corner tt -j 1
 
-With ``-j 1`` the samples run one after the other. Add ``--samples 1`` to run only the
-first one. Each sample leaves its own folder under
-``build/signoff/delayline.sim.trim/spec/trim/``, which contains:
+With ``-j 1`` the samples run one after the other. Each sample runs up to three ngspice
+processes at a time, and each of them holds about 1.8 GB, so allow for that when you choose
+``-j``.
+
+Each sample leaves its own folder under ``build/signoff/delayline.sim.trim/spec/trim/``,
+which contains:
 
 * ``command.log``, all that the bench printed
 * ``common/``, the project files rewritten with absolute paths, and a link to the compiled
@@ -102,8 +112,8 @@ Results
 
 As it runs, the bench prints each segment as it starts and ends, the time at which VALID
 rose, the spectrum figures of every tone segment, both draw checks, the nominal and fitted
-steps, and one line for each path. The path line gives the untrimmed offset, the first code
-and the offset that it left, the final code, and the residual offset both predicted from the
+steps, and one line for each path. The path line gives the untrimmed offset, the calibration
+code and the offset that it left, the final code, and the residual offset both predicted from the
 fitted step and measured in segment 4. Offsets are at the differential output, in mV. Any
 path at the end of its range is named. The last progress line gives the CPU time of the
 ngspice runs per simulated nanosecond.

@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 from sugarcap import trimbench
 from sugarcap.bench import INPUT_AMPLITUDE, corner_vdd, load, output_samples, report
 from sugarcap.measure import MeasureError, spectrum
-from sugarcap.trim import CODE_LIMIT, PATHS, TrimError, trim
+from sugarcap.trim import CODE_LIMIT, PATHS, TrimError, calibration_codes, trim
 from sugarcap.wave import WaveError
 
 LOW_TONE = 21.875e6
@@ -29,6 +29,9 @@ FRAME = 20e-9
 # at CKA and CKB and read in the following frame, so the last path reads them about
 # 36 ns after the CKL edge.
 SETTLE = 2 * FRAME
+
+# Seconds between checks on the running segments
+POLL = 2
 
 PARENTS = ["circuit/storage_array.spice", "circuit/delayline.spice", "circuit/pointer_logic.spice"]
 HARNESS = "benches/harness.sp"
@@ -47,7 +50,6 @@ class Segment:
 @dataclass
 class Result:
     offsets: np.ndarray
-    values: np.ndarray
     figures: dict
 
 
@@ -103,24 +105,29 @@ class Bench:
         return process, time.monotonic()
 
     def run(self, *segments):
-        """Run up to two segments at once and measure each."""
+        """Run segments side by side and measure each."""
         started = []
+        codes = [None] * len(segments)
         try:
             for segment in segments:
                 started.append(self.start(segment))
-            codes = [process.wait() for process, _ in started]
+
+            # Wait for both, but stop at the first failure rather than finish its partner
+            while None in codes and not any(codes):
+                time.sleep(POLL)
+                for index, (process, begun) in enumerate(started):
+                    if codes[index] is None and process.poll() is not None:
+                        codes[index] = process.returncode
+                        say(f"segment {segments[index].number}: ngspice finished with exit code "
+                            f"{process.returncode} after {time.monotonic() - begun:.0f} s")
         finally:
-            # Stop a run whose partner could not start
             for process, _ in started:
                 if process.poll() is None:
                     process.kill()
                     process.wait()
 
-        results = []
-        for segment, (_, begun), code in zip(segments, started, codes):
-            say(f"segment {segment.number}: ngspice finished after {time.monotonic() - begun:.0f} s")
-            results.append(self.measure(segment, code))
-        return results
+        return [self.measure(segment, code) for segment, code in zip(segments, codes)
+                if code is not None]
 
     def measure(self, segment, exit_code):
         folder = self.folder / f"segment{segment.number}"
@@ -129,6 +136,9 @@ class Bench:
 
         # Check the run
         errors = trimbench.log_errors(text)
+        if exit_code < 0:
+            raise trimbench.TrimBenchError(
+                f"{name}: ngspice was killed by signal {-exit_code}; see {folder / 'ngspice.log'}")
         if exit_code != 0 or errors:
             first = errors[0] if errors else "no message"
             raise trimbench.TrimBenchError(
@@ -162,7 +172,7 @@ class Bench:
                 f"Fs/8 spur {figures['fs8_spur_dbc']:.1f} dBc in bin {figures['fs8_spur_bin']}, "
                 f"SFDR {figures['sfdr_db']:.1f} dB in bin {figures['sfdr_bin']}, "
                 f"SNDR {figures['sndr_db']:.1f} dB")
-        return Result(offsets, values, figures)
+        return Result(offsets, figures)
 
 
 def millivolts(values):
@@ -176,51 +186,47 @@ def main():
         f"{trimbench.STOP * 1e9:.0f} ns a segment")
     zero = np.zeros(PATHS, dtype=int)
 
-    # Measure the untrimmed offsets and tone
-    shorted, untrimmed = bench.run(
+    # Measure the untrimmed offsets, the trim step and the untrimmed tone side by side.
+    # The step comes from a run with a known code pattern, so no run waits for another.
+    calibration = calibration_codes()
+    shorted, stepped, untrimmed = bench.run(
         Segment(1, "shorted input", 0.0, LOW_TONE, zero),
+        Segment(2, "shorted input with the calibration codes", 0.0, LOW_TONE, calibration),
         Segment(3, "untrimmed 21.875 MHz tone", INPUT_AMPLITUDE / 2, LOW_TONE, zero, LOW_BIN))
     tolerance = trimbench.draw_tolerance(shorted.offsets)
     difference = trimbench.compare_draws(shorted.offsets, untrimmed.offsets, tolerance)
     say(f"segments 1 and 3 have equal codes and path offsets within {difference * 1e3:.3f} mV "
         f"(at most {tolerance * 1e3:.3f} mV), so both drew the same mismatch")
 
-    # Scale the nominal step by the measured gain
+    # Fit the step to the calibration run, starting from the nominal step scaled by the gain
     amplitude = trimbench.carrier_amplitude(untrimmed.figures)
-    step = trimbench.nominal_step(amplitude, INPUT_AMPLITUDE)
-    say(f"gain {amplitude / INPUT_AMPLITUDE:.3f}, nominal step {step * 1e3:+.3f} mV per code")
-
-    # Trim, measuring the first codes in segment 2
-    def measure(codes):
-        if not np.any(codes):
-            return shorted.offsets
-        (first,) = bench.run(Segment(2, "shorted input with the first codes", 0.0, LOW_TONE,
-                                     np.asarray(codes)))
-        return first.offsets
-
-    result = trim(measure, step)
-    say(f"fitted step {result.step * 1e3:+.3f} mV per code")
+    guess = trimbench.nominal_step(amplitude, INPUT_AMPLITUDE)
+    say(f"gain {amplitude / INPUT_AMPLITUDE:.3f}, nominal step {guess * 1e3:+.3f} mV per code")
+    result = trim(shorted.offsets, stepped.offsets, calibration, guess)
+    final, step, at_limit = result.codes, result.step, result.at_limit
+    say(f"fitted step {step * 1e3:+.3f} mV per code")
 
     # Measure the trimmed tones
     low, high = bench.run(
-        Segment(4, "trimmed 21.875 MHz tone", INPUT_AMPLITUDE / 2, LOW_TONE, result.codes, LOW_BIN),
-        Segment(5, "trimmed 46.875 MHz tone", INPUT_AMPLITUDE / 2, HIGH_TONE, result.codes, HIGH_BIN))
+        Segment(4, "trimmed 21.875 MHz tone", INPUT_AMPLITUDE / 2, LOW_TONE, final, LOW_BIN),
+        Segment(5, "trimmed 46.875 MHz tone", INPUT_AMPLITUDE / 2, HIGH_TONE, final, HIGH_BIN))
     difference = trimbench.compare_draws(low.offsets, high.offsets, tolerance)
     say(f"segments 4 and 5 have equal codes and path offsets within {difference * 1e3:.3f} mV")
 
     # Print each path
-    predicted = trimbench.predicted_residuals(result.offsets_before, result.codes, result.step)
+    predicted = trimbench.predicted_residuals(shorted.offsets, final, step)
     for path in range(PATHS):
-        say(f"path {path}: offset {result.offsets_before[path] * 1e3:+.2f} mV, "
-            f"first code {result.first_codes[path]:+d} gave {result.offsets_after[path] * 1e3:+.2f} mV, "
-            f"code {result.codes[path]:+d}, residual {predicted[path] * 1e3:+.2f} mV predicted, "
+        say(f"path {path}: offset {shorted.offsets[path] * 1e3:+.2f} mV, "
+            f"code {calibration[path]:+d} gave {stepped.offsets[path] * 1e3:+.2f} mV, "
+            f"code {final[path]:+d}, residual {predicted[path] * 1e3:+.2f} mV predicted, "
             f"{low.offsets[path] * 1e3:+.2f} mV measured")
-    for path in result.at_limit:
-        needed = -result.offsets_before[path] / result.step
-        say(f"path {path} needs code {needed:+.1f}, so it is clipped at {result.codes[path]:+d}")
-    if np.any(np.abs(result.codes) == CODE_LIMIT):
-        say("one or more codes sit at the end of the range")
-    say(f"offsets before trim (mV): {millivolts(result.offsets_before)}")
+    for path in at_limit:
+        needed = -shorted.offsets[path] / step
+        say(f"path {path} needs code {needed:+.1f}, so it is clipped at {final[path]:+d}")
+    ends = [str(path) for path in range(PATHS) if abs(final[path]) == CODE_LIMIT]
+    if ends:
+        say(f"at the end of the trim range: path {', '.join(ends)}")
+    say(f"offsets before trim (mV): {millivolts(shorted.offsets)}")
     say(f"offsets after trim (mV): {millivolts(low.offsets)}")
 
     # Compare the model with the transistors before trim
@@ -236,7 +242,7 @@ def main():
     report("sfdr_db", high.figures["sfdr_db"])
     report("model_error_db", model_error)
     report("trimmed_sndr_db", low.figures["sndr_db"])
-    report("paths_at_limit", trimbench.paths_at_limit(result.codes))
+    report("paths_at_limit", trimbench.paths_at_limit(final))
 
 
 if __name__ == "__main__":

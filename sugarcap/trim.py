@@ -6,6 +6,7 @@ import numpy as np
 
 PATHS = 8
 CODE_LIMIT = 63
+CALIBRATION = 16
 
 
 class TrimError(ValueError):
@@ -14,10 +15,10 @@ class TrimError(ValueError):
 
 @dataclass
 class TrimResult:
-    """Final codes, with the offsets measured at zero codes and at first_codes."""
+    """Final codes, with the offsets measured at zero codes and at the calibration codes."""
 
     codes: np.ndarray
-    first_codes: np.ndarray
+    calibration_codes: np.ndarray
     offsets_before: np.ndarray
     offsets_after: np.ndarray
     step: float
@@ -110,21 +111,19 @@ def encode(code):
     return [(magnitude >> bit) & 1 for bit in range(6)] + [int(code < 0)]
 
 
-def trim(measure, step):
-    """Run the two-pass trim with measure(codes) returning the eight path offsets.
+def calibration_codes(size=CALIBRATION):
+    """Known code pattern for the step fit: +size on even paths, -size on odd ones."""
+    return size * np.where(np.arange(PATHS) % 2 == 0, 1, -1)
 
-    The first pass uses the nominal step, the second the step refined from
-    the offset change that the first codes made.
+
+def trim(before, calibrated, calibration, step):
+    """Final codes from the offsets at zero codes and at a known calibration pattern.
+
+    The step is fitted to the change that the pattern made, starting from the
+    nominal step, and the untrimmed offsets are divided by it.
     """
-    # Measure untrimmed
-    zero = np.zeros(PATHS, dtype=int)
-    before = _offsets(measure(zero), "offsets with zero codes")
-
-    # Apply the first codes
-    first, _ = codes(before, step)
-    after = _offsets(measure(first), "offsets with the first codes")
-
-    # Refine the step and recompute
-    refined = refine_step(before, after, first, step)
+    before = _offsets(before, "offsets with zero codes")
+    after = _offsets(calibrated, "offsets with the calibration codes")
+    refined = refine_step(before, after, calibration, step)
     final, at_limit = codes(before, refined)
-    return TrimResult(final, first, before, after, refined, at_limit)
+    return TrimResult(final, np.asarray(calibration), before, after, refined, at_limit)

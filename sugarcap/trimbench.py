@@ -19,7 +19,11 @@ INPUT_LSB = 0.5e-3
 
 # Runs of one netlist and seed give the same path offsets. Runs with other draws differ
 # by about 1.4 times the rms offset, so allow a tenth of it.
-DRAW_FRACTION = 0.1
+# Runs of one draw differ only where the signal moves a path's mean, by up to about 0.7 mV
+# between a shorted input and a tone. Independent draws differ by about 1.4 times the rms
+# offset, far above this tolerance.
+DRAW_FRACTION = 0.25
+DRAW_FLOOR = 1e-3
 
 # The only lines that may differ between the decks of one sample
 PARAMETER_LINE = re.compile(r"^\s*\.param\s", re.I)
@@ -116,7 +120,7 @@ def draw_tolerance(offsets):
     offsets = np.asarray(offsets, dtype=float)
     if offsets.shape != (PATHS,) or not np.all(np.isfinite(offsets)):
         raise TrimBenchError(f"need {PATHS} finite offsets")
-    return DRAW_FRACTION * float(np.sqrt(np.mean((offsets - offsets.mean()) ** 2)))
+    return max(DRAW_FRACTION * float(np.sqrt(np.mean((offsets - offsets.mean()) ** 2))), DRAW_FLOOR)
 
 
 def compare_draws(first, second, tolerance):
@@ -211,7 +215,8 @@ def segment_deck(header, netlist, includes, harness, amplitude, freq, codes, sto
     ]
     for path in range(PATHS):
         lines.append(".param " + " ".join(f"{name}={bit}" for name, bit in pins[7 * path:7 * path + 7]))
-    lines += ["", ".control", "set num_threads=1", "save v(outp) v(outn) v(ckl) v(valid)"]
+    lines += ["", "* KLU runs the whole circuit several times faster than the default solver",
+              ".option klu", "", ".control", "set num_threads=1", "save v(outp) v(outn) v(ckl) v(valid)"]
     for path in range(PATHS):
         lines.append("save " + " ".join(f"v({name})" for name, _ in pins[7 * path:7 * path + 7]))
     lines.append(f"tran 50p {stop:.6g}")

@@ -3,7 +3,8 @@
 import numpy as np
 import pytest
 
-from sugarcap.trim import TrimError, codes, encode, path_offsets, refine_step, trim
+from sugarcap.trim import (TrimError, calibration_codes, codes, encode, path_offsets,
+                           refine_step, trim)
 
 OFFSETS = np.array([4.0, -3.0, 1.5, 0.0, -7.0, 2.5, 6.0, -4.0]) * 1e-3
 
@@ -161,16 +162,27 @@ class Plant:
         return path_offsets(frames(shifted, self.first_path), self.first_path)
 
 
+def run_trim(plant, step):
+    """Measure a plant at zero codes and at the calibration pattern, then trim."""
+    pattern = calibration_codes()
+    return trim(plant(np.zeros(8, dtype=int)), plant(pattern), pattern, step)
+
+
+def test_calibration_pattern():
+    assert list(calibration_codes()) == [16, -16, 16, -16, 16, -16, 16, -16]
+    assert list(calibration_codes(4)) == [4, -4, 4, -4, 4, -4, 4, -4]
+
+
 def test_trim_converges_with_a_negative_step_and_one_path_out_of_range():
     offsets = OFFSETS.copy()
     offsets[2] = 70e-3
     plant = Plant(offsets, step=-0.8e-3)
-    result = trim(plant, step=-0.5e-3)
+    result = run_trim(plant, step=-0.5e-3)
 
     # Check the two measurements and the refined step
     assert len(plant.applied) == 2
     assert list(plant.applied[0]) == [0] * 8
-    assert list(plant.applied[1]) == list(result.first_codes)
+    assert list(plant.applied[1]) == list(result.calibration_codes)
     assert result.step == pytest.approx(-0.8e-3, rel=1e-9)
     assert result.offsets_before == pytest.approx(offsets - offsets.mean(), abs=1e-12)
 
@@ -185,14 +197,15 @@ def test_trim_converges_with_a_negative_step_and_one_path_out_of_range():
 
 
 def test_trim_with_a_positive_step_gives_opposite_codes():
-    negative = trim(Plant(OFFSETS, step=-1e-3), step=-1e-3)
-    positive = trim(Plant(OFFSETS, step=1e-3), step=1e-3)
+    negative = run_trim(Plant(OFFSETS, step=-1e-3), step=-1e-3)
+    positive = run_trim(Plant(OFFSETS, step=1e-3), step=1e-3)
     assert list(positive.codes) == [-code for code in negative.codes]
     assert positive.at_limit == negative.at_limit == []
 
 
 def test_trim_fails_on_a_garbled_measurement():
+    pattern = calibration_codes()
     with pytest.raises(TrimError):
-        trim(lambda trim_codes: np.zeros(7), step=1e-3)
+        trim(np.zeros(7), np.zeros(8), pattern, step=1e-3)
     with pytest.raises(TrimError):
-        trim(lambda trim_codes: np.full(8, np.nan), step=1e-3)
+        trim(np.zeros(8), np.full(8, np.nan), pattern, step=1e-3)

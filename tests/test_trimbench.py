@@ -170,8 +170,9 @@ def test_window_offsets_reject_garbled_windows(values, paths):
 
 # Equal draws
 
-def test_draw_tolerance_is_a_tenth_of_the_rms_offset():
-    assert draw_tolerance(0.1 + 1e-3 * np.array([1, -1, 1, -1, 1, -1, 1, -1])) == pytest.approx(0.1e-3)
+def test_draw_tolerance_is_a_quarter_of_the_rms_offset_above_its_floor():
+    assert draw_tolerance(0.1 + 8e-3 * np.array([1, -1, 1, -1, 1, -1, 1, -1])) == pytest.approx(2e-3)
+    assert draw_tolerance(0.1 + 1e-3 * np.array([1, -1, 1, -1, 1, -1, 1, -1])) == pytest.approx(1e-3)
     with pytest.raises(TrimBenchError):
         draw_tolerance(OFFSETS[:7])
     with pytest.raises(TrimBenchError):

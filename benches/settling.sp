@@ -1,0 +1,29 @@
+Stage-2 settling bench: filled rows, a tone off the frame grid
+
+.include circuit/storage_array.spice
+.include circuit/delayline.spice
+.include circuit/pointer_logic.spice
+
+* 48.4375 MHz makes 15.5 cycles in the 320 ns between rewrites of a cell, so every cell
+* holds the opposite of its next sample and any stage-2 residue shows as a path error
+.param fin=48.4375e6 ton=20n
+vsp vsp 0 sin(0.9 0.05 {fin} {ton})
+vsn vsn 0 sin(0.9 -0.05 {fin} {ton})
+
+* code 1
+vd0 d0 0 0
+vd1 d1 0 0
+vd2 d2 0 0
+vd3 d3 0 0
+
+.include benches/harness.sp
+
+.control
+set num_threads=1
+save v(outp) v(outn) v(ckl)
+tran 50p 722n
+set wr_singlescale
+set wr_vecnames
+wrdata settling.txt v(outp) v(outn) v(ckl)
+.endc
+.end

@@ -28,6 +28,25 @@ turn onto an AC-coupled common-source amplifier that drives the 1 pF next stage.
 
 RESULTS_TABLE
 
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.8 V (1.7 to 1.9 V) |
+| INP, INN | input | 100 mV peak differential from a 100 Ω differential source, AC coupled on chip |
+| OUTP, OUTN | output | differential zero-order-hold output, each side loaded by 1 pF |
+| CLKP, CLKN | input | complementary 400 MHz clock |
+| RSTN | input | active-low reset of the clock ring and the pointer logic, retimed on chip |
+| IREF | input | 10 µA bias current sunk from the host |
+| TRIMk_0 to TRIMk_6, k = 0 to 7 | input | offset trim of path k: bit 6 is the sign, bits 5 to 0 the magnitude |
+| ROW0 to ROW31 | input | write rows W (ROW0 to ROW15) and read rows R (ROW16 to ROW31) from the pointer logic, one-hot |
+| CKL | output | 50 MHz phase that clocks the pointer logic, rising 5 ns into each frame |
+
+The pointer logic (rtl/delay_control.sv) takes DELAY[3:0] = code − 1 and gives ROW and
+VALID. In the benches it runs in Icarus through ngspice's d_cosim and reaches the array only
+through the transistor row latches. A code change is taken at the next CKL edge and reaches
+the output about 1.5 frames later.
+
 ## Running it
 
 You need the tools of the `chip` machine: ngspice 45 with d_cosim, Icarus Verilog, Yosys,
@@ -47,7 +66,19 @@ runs `make test`.
 
 ## Simulation rate
 
-SIM_RATE
+The whole circuit has 2,821 MOSFET instances (3,218 counting the fingers of `m=` devices),
+under the 3,500 of the plan. At tt it simulates at about 2.8 CPU seconds per simulated
+nanosecond: the 200 ns smoke run took 560 CPU seconds (`signoff sim signoff/delayline.toml
+smoke --corner tt`, schematic, with three other simulations on the machine). That is above
+the plan's target of 1 CPU second per nanosecond.
+
+Device evaluation dominates. A 40 ns profile at tt (ngspice `rusage`) spent 71 % of its time
+loading the BSIM4 devices, at about 9 ms per Newton iteration, over 2,800 time points, that
+is about 70 points per nanosecond, because every clock edge of the 400 MHz ring and its
+phases forces small steps. The KLU solver (set in benches/harness.sp) and device bypass
+(`[spice] options` in signoff/delayline.toml) halved the rate of the plain solver. Raising XSPICE's transient
+tolerance from 1 to 7 gained another 35 % but moved the smoke SNDR by 1.5 dB, so it is not
+used.
 
 ## Changes from the reference design
 
