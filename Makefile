@@ -24,13 +24,14 @@ sim: rtl
 smoke: rtl
 	signoff sim $(CONFIG) smoke --corner tt
 
-# Every configuration in signoff/, the locked limits files aside
+# Every configuration in signoff/, the locked limits files aside. Seven runs at once
+# leave room for the trim bench's own simulations in 24 GB, at about 1.8 GB each.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 signoff: rtl
 	@status=0; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	  signoff run -j 7 $$config || status=1; \
 	done; exit $$status
 
 test: pytest signoff

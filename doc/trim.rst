@@ -26,14 +26,14 @@ The trim is found from the output alone, with the input shorted:
 1. With all codes at zero, the held output of each path is averaged over 16 frames. Each
    path is read through 16 storage cells in turn, so this average includes the mean offset
    of its cells. The offsets are taken relative to the mean of all eight paths.
-2. In a second run, codes of +16 on the even paths and -16 on the odd ones are applied and
-   the offsets measured in the same way. The step is fitted to the change that this known
+2. In a second run beside the first, codes of +16 on the even paths and -16 on the odd
+   ones are applied and the offsets measured in the same way. The step is fitted to the change that this known
    pattern made.
 3. The final codes are the untrimmed offsets divided by the fitted step, rounded.
 
 The calibration run does not depend on the first one, so both run side by side. A trim that
 first applied codes computed from a nominal step and then corrected the step would need
-one more run in sequence, which the CI time does not allow.
+one more run in sequence.
 
 The fit fails when its rms residual exceeds a fifth of the fitted change, or when the fitted
 step differs from the nominal one in sign or by more than a factor of 2. A path that needs
@@ -67,13 +67,14 @@ The tones are 100 mV peak differential through the 50 Ω source resistors of the
 and start 20 ns into the run, after reset has been released. Each segment simulates 440 ns
 and takes 128 output samples, one per 2.5 ns slot, from two frames after VALID rises. The
 128 samples hold whole cycles of both tones (bins 7 and 15), so a tone averages out of each
-path's mean. Segments 1, 2 and 3 run together, then segments 4 and 5 together. Each ngspice
-process runs on one thread. The decks select the KLU solver, which runs the whole circuit
-several times faster than the default one, and take device bypass from the options of the
-configuration.
+path's mean. Segments 1 and 2 run together, then segments 3 and 4, then segment 5. No
+sample runs more than two ngspice processes at once, because each holds about 1.8 GB and
+three samples run side by side. Each process runs on one thread, with the KLU solver that
+the harness selects and the device bypass of the configuration.
 
-The nominal step is the 0.5 mV input-referred LSB multiplied by the gain that segment 3
-measures (its carrier amplitude over the 100 mV input), with a positive sign.
+The nominal step is the 0.5 mV input-referred LSB multiplied by the design gain of 1.55 at
+tt, with a positive sign. It only bounds the fitted step, which must agree with it in sign
+and within a factor of 2.
 
 Two checks show that the runs of a sample drew the same mismatch. Segments 1 and 3 have equal
 codes, and no path offset may differ between them by more than a quarter of the rms untrimmed
@@ -92,7 +93,7 @@ root:
    iverilog -g2012 -o build/delay_control.vvp rtl/delay_control.sv rtl/delay_control_cosim.sv
    signoff sim signoff/delayline.toml trim --corner tt -j 1
 
-With ``-j 1`` the samples run one after the other. Each sample runs up to three ngspice
+With ``-j 1`` the samples run one after the other. Each sample runs up to two ngspice
 processes at a time, and each of them holds about 1.8 GB, so allow for that when you choose
 ``-j``.
 

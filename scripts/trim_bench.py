@@ -33,6 +33,9 @@ SETTLE = 2 * FRAME
 # Seconds between checks on the running segments
 POLL = 2
 
+# Gain from the input to the differential output at tt, 1.54 to 1.57 in the first trim runs
+NOMINAL_GAIN = 1.55
+
 PARENTS = ["circuit/storage_array.spice", "circuit/delayline.spice", "circuit/pointer_logic.spice"]
 HARNESS = "benches/harness.sp"
 
@@ -186,30 +189,33 @@ def main():
         f"{trimbench.STOP * 1e9:.0f} ns a segment")
     zero = np.zeros(PATHS, dtype=int)
 
-    # Measure the untrimmed offsets, the trim step and the untrimmed tone side by side.
-    # The step comes from a run with a known code pattern, so no run waits for another.
+    # Measure the untrimmed offsets and the trim step side by side. The step comes from a
+    # run with a known code pattern, so neither run waits for the other. No sample runs
+    # more than two simulations at once, because each holds about 1.8 GB.
     calibration = calibration_codes()
-    shorted, stepped, untrimmed = bench.run(
+    shorted, stepped = bench.run(
         Segment(1, "shorted input", 0.0, LOW_TONE, zero),
-        Segment(2, "shorted input with the calibration codes", 0.0, LOW_TONE, calibration),
-        Segment(3, "untrimmed 21.875 MHz tone", INPUT_AMPLITUDE / 2, LOW_TONE, zero, LOW_BIN))
-    tolerance = trimbench.draw_tolerance(shorted.offsets)
-    difference = trimbench.compare_draws(shorted.offsets, untrimmed.offsets, tolerance)
-    say(f"segments 1 and 3 have equal codes and path offsets within {difference * 1e3:.3f} mV "
-        f"(at most {tolerance * 1e3:.3f} mV), so both drew the same mismatch")
+        Segment(2, "shorted input with the calibration codes", 0.0, LOW_TONE, calibration))
 
-    # Fit the step to the calibration run, starting from the nominal step scaled by the gain
-    amplitude = trimbench.carrier_amplitude(untrimmed.figures)
-    guess = trimbench.nominal_step(amplitude, INPUT_AMPLITUDE)
-    say(f"gain {amplitude / INPUT_AMPLITUDE:.3f}, nominal step {guess * 1e3:+.3f} mV per code")
+    # Fit the step to the calibration run, starting from the nominal step at the design gain
+    guess = trimbench.nominal_step(NOMINAL_GAIN * INPUT_AMPLITUDE, INPUT_AMPLITUDE)
+    say(f"nominal step {guess * 1e3:+.3f} mV per code at a gain of {NOMINAL_GAIN}")
     result = trim(shorted.offsets, stepped.offsets, calibration, guess)
     final, step, at_limit = result.codes, result.step, result.at_limit
     say(f"fitted step {step * 1e3:+.3f} mV per code")
 
-    # Measure the trimmed tones
-    low, high = bench.run(
-        Segment(4, "trimmed 21.875 MHz tone", INPUT_AMPLITUDE / 2, LOW_TONE, final, LOW_BIN),
+    # Measure the untrimmed and the trimmed 21.875 MHz tone, then the trimmed 46.875 MHz tone
+    untrimmed, low = bench.run(
+        Segment(3, "untrimmed 21.875 MHz tone", INPUT_AMPLITUDE / 2, LOW_TONE, zero, LOW_BIN),
+        Segment(4, "trimmed 21.875 MHz tone", INPUT_AMPLITUDE / 2, LOW_TONE, final, LOW_BIN))
+    (high,) = bench.run(
         Segment(5, "trimmed 46.875 MHz tone", INPUT_AMPLITUDE / 2, HIGH_TONE, final, HIGH_BIN))
+    tolerance = trimbench.draw_tolerance(shorted.offsets)
+    difference = trimbench.compare_draws(shorted.offsets, untrimmed.offsets, tolerance)
+    say(f"segments 1 and 3 have equal codes and path offsets within {difference * 1e3:.3f} mV "
+        f"(at most {tolerance * 1e3:.3f} mV), so both drew the same mismatch")
+    amplitude = trimbench.carrier_amplitude(untrimmed.figures)
+    say(f"gain {amplitude / INPUT_AMPLITUDE:.3f}")
     difference = trimbench.compare_draws(low.offsets, high.offsets, tolerance)
     say(f"segments 4 and 5 have equal codes and path offsets within {difference * 1e3:.3f} mV")
 

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .frames import rising_edges
 from .model import fs8_spur_dbc
 from .trim import CODE_LIMIT, PATHS, encode, path_offsets
 
@@ -17,8 +18,6 @@ PIN_TIME = 100e-9
 # Trim step referred to the differential input at tt
 INPUT_LSB = 0.5e-3
 
-# Runs of one netlist and seed give the same path offsets. Runs with other draws differ
-# by about 1.4 times the rms offset, so allow a tenth of it.
 # Runs of one draw differ only where the signal moves a path's mean, by up to about 0.7 mV
 # between a shorted input and a tone. Independent draws differ by about 1.4 times the rms
 # offset, far above this tolerance.
@@ -92,14 +91,9 @@ def valid_from(t, valid, threshold):
     high = valid > threshold
     if not high[-1]:
         raise TrimBenchError("VALID is low at the end of the run")
-    low = np.nonzero(~high)[0]
-    if low.size == 0:
+    if np.all(high):
         raise TrimBenchError("VALID is high from the start, so reset never cleared it")
-    last = low[-1]
-
-    # Interpolate the last upward crossing
-    fraction = (threshold - valid[last]) / (valid[last + 1] - valid[last])
-    return float(t[last] + fraction * (t[last + 1] - t[last]))
+    return float(rising_edges(t, valid, threshold)[-1])
 
 
 def window_offsets(values, paths):

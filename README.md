@@ -26,7 +26,46 @@ turn onto an AC-coupled common-source amplifier that drives the 1 pF next stage.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic, because no block is drawn yet. The schematics are
+simulated with junction areas and estimated wire loads. The Run column names the bench. The
+figures of the delay, smoke, flatness, codegain, cmloop, startup, logic and flow benches come
+from `signoff run signoff/delayline.toml` in a clean clone on 2026-12-19, the others from
+`signoff sim signoff/delayline.toml BENCH --corner CORNER` on the same circuit. Limits are the
+specification's, except the last two rows, which are the project's own.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status | Run |
+|---|---|---|---|---|---|---|
+| Delay at code 8, error (ns) | ±0.5 | 0.005 | −0.020 | 0.020 | met | delay |
+| Delay at code 16, error (ns) | ±0.5 | 0.003 | −0.016 | −0.007 | met | delay |
+| Latency, code-1 delay less 20 ns (ns) | ≤ 10 | 1.45 | 1.55 | 1.40 | met | delay |
+| SNDR of the delayed 46.875 MHz tone (dB) | ≥ 30 | 33.8 | 34.2 | 31.9 | met | delay |
+| SNDR, short run (dB) | ≥ 30 | 37.8 | | | met | smoke |
+| HD3 at 46.875 MHz (dBc) | ≤ −42 | −47.1 | −51.6 | −50.3 | met | delay |
+| Gain at 146.875 MHz relative to 21.875 MHz (dB) | ≥ −5 | −3.31 | −4.08 | −3.27 | met | flatness |
+| Gain change, code 1 to 16, 96.875 MHz (dB) | ±0.5 | | | 0.32 | met | codegain |
+| Same, stretch (dB) | ±0.2 | | | 0.32 | unmet, stretch | codegain |
+TRIM_ROWS
+| Input-referred noise, DC to 200 MHz, 85 °C (µV) | ≤ 500 | | | | pending: no bench yet | |
+| Supply power (mW) | ≤ 20 | 14.07 | | | met | smoke |
+| Common-mode loop phase margin (deg) | ≥ 45 | 88.6 | 88.6 | 90.5 | met | cmloop |
+| Bias settling after the supply ramp (ns) | ≤ 1000 | 265 | 350 | 228 | met | startup |
+| Failed checks of the logic testbench | 0 | 0 | | | met | logic |
+| Unknown outputs after reset | 0 | 0 | | | met | logic |
+| Worst slack, slow corner, 5 % derate (ns) | ≥ 0 | 0.308 | | | met | flow |
+| Worst slack, fast corner, 5 % derate (ns) | ≥ 0 | 0.098 | | | met | flow |
+| Routing and DRC violations | 0 | 0 | | | met | flow |
+| Token count error after a reset release at any clock phase | ≤ 0.25 | 0.004 | 0.011 | 0.002 | met | resetsweep (signoff sim) |
+| Largest path error, filled rows, 48.4375 MHz (%) | ≤ 1 | | 2.54 | | pending | settling (signoff sim) |
+
+The flow rows come from the pointer logic alone: 184 cells, 2,337 µm² of cells in a
+6,247 µm² die on sky130hd.
+
+![Delayed tone at code 1](doc/img/delay_onset_tt.png)
+
+![Output spectrum at code 1](doc/img/spectrum_tt.png)
+
+The plots come from the delay bench at tt (`signoff sim signoff/delayline.toml delay --corner
+tt`, schematic) through `python3 -m scripts.plot_datasheet RUN_FOLDER doc/img`.
 
 ## Ports
 
