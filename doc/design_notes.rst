@@ -92,6 +92,20 @@ Trim step three times too large
    The same run showed that a tone moves a path's mean by up to 0.7 mV, more than the first
    draw check allowed, so that check now takes a quarter of the rms offset or 1 mV.
 
+Out of memory in CI
+   Each whole-circuit ngspice process holds about 1.8 GB. The first CI run with the trim
+   bench at three simulations a sample reached 13 processes at once, and the kernel killed
+   one trim segment for want of memory. Each sample now runs at most two segments at once,
+   and CI runs signoff with seven runs at a time, for at most eleven processes in 24 GB.
+
+Trim short of -50 dBc (open)
+   The trim bench at tt (three samples) took the Fs/8 spur from -24.2, -28.7 and -24.0 dBc
+   to -41.8, -37.9 and -39.7 dBc, short of the -50 dBc of the specification. The fitted
+   steps were 0.66 to 0.92 mV per code at the output. The residue is not yet split between
+   the step fitted at ±16 codes, the binary weights of the DAC and the per-cell read
+   offsets, which also hold the SNDR of the trimmed tone to 21 to 25 dB under mismatch. The
+   row stays in signoff/pending.
+
 Front end and bias
 ------------------
 

@@ -28,10 +28,12 @@ turn onto an AC-coupled common-source amplifier that drives the 1 pF next stage.
 
 Every figure below is from the schematic, because no block is drawn yet. The schematics are
 simulated with junction areas and estimated wire loads. The Run column names the bench. The
-figures of the delay, smoke, flatness, codegain, cmloop, startup, logic and flow benches come
-from `signoff run signoff/delayline.toml` in a clean clone on 2026-12-19, the others from
-`signoff sim signoff/delayline.toml BENCH --corner CORNER` on the same circuit. Limits are the
-specification's, except the last two rows, which are the project's own.
+figures of the delay, smoke, flatness, codegain, cmloop, logic and flow benches come from
+`signoff run signoff/delayline.toml` in a clean clone on 2026-12-19, of a commit whose
+circuit differs from this one only in the trim DAC reference. That run was stopped in its
+trim bench. The other figures come from `signoff sim signoff/delayline.toml BENCH --corner
+CORNER` on this circuit. Limits are the specification's, except the last two rows, which are
+the project's own.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status | Run |
 |---|---|---|---|---|---|---|
@@ -44,11 +46,14 @@ specification's, except the last two rows, which are the project's own.
 | Gain at 146.875 MHz relative to 21.875 MHz (dB) | ≥ −5 | −3.31 | −4.08 | −3.27 | met | flatness |
 | Gain change, code 1 to 16, 96.875 MHz (dB) | ±0.5 | | | 0.32 | met | codegain |
 | Same, stretch (dB) | ±0.2 | | | 0.32 | unmet, stretch | codegain |
-TRIM_ROWS
+| Fs/8 spur after trim, 21.875 MHz, worst of 3 samples (dBc) | ≤ −50 | −37.9 | | | pending | trim (signoff sim) |
+| Fs/8 spur before trim, worst of 3 samples (dBc) | printed | −24.0 | | | printed | trim (signoff sim) |
+| Model less transistor Fs/8 spur before trim, 3 samples (dB) | ±3 | 0.25, −0.40, −0.05 | | | met | trim (signoff sim) |
+| SFDR at 46.875 MHz after trim (dB) | ≥ 50, stretch | see trim log | | | stretch | trim (signoff sim) |
 | Input-referred noise, DC to 200 MHz, 85 °C (µV) | ≤ 500 | | | | pending: no bench yet | |
 | Supply power (mW) | ≤ 20 | 14.07 | | | met | smoke |
 | Common-mode loop phase margin (deg) | ≥ 45 | 88.6 | 88.6 | 90.5 | met | cmloop |
-| Bias settling after the supply ramp (ns) | ≤ 1000 | 265 | 350 | 228 | met | startup |
+| Bias settling after the supply ramp (ns) | ≤ 1000 | 260 | 350 | 248 | met | startup (signoff sim) |
 | Failed checks of the logic testbench | 0 | 0 | | | met | logic |
 | Unknown outputs after reset | 0 | 0 | | | met | logic |
 | Worst slack, slow corner, 5 % derate (ns) | ≥ 0 | 0.308 | | | met | flow |
@@ -56,6 +61,11 @@ TRIM_ROWS
 | Routing and DRC violations | 0 | 0 | | | met | flow |
 | Token count error after a reset release at any clock phase | ≤ 0.25 | 0.004 | 0.011 | 0.002 | met | resetsweep (signoff sim) |
 | Largest path error, filled rows, 48.4375 MHz (%) | ≤ 1 | | 2.54 | | pending | settling (signoff sim) |
+
+The trim rows come from three fixed-seed mismatch samples at tt. The trim takes the Fs/8
+spur from about −24 dBc to about −40 dBc, short of the −50 dBc limit. Under mismatch the
+SNDR of the trimmed 21.875 MHz tone is 21.4 to 25.0 dB: the per-cell read inverter offsets
+repeat every 128 samples, which the per-path trim cannot remove (design review, row 7).
 
 The flow rows come from the pointer logic alone: 184 cells, 2,337 µm² of cells in a
 6,247 µm² die on sky130hd.
@@ -119,6 +129,15 @@ phases forces small steps. The KLU solver (set in benches/harness.sp) and device
 tolerance from 1 to 7 gained another 35 % but moved the smoke SNDR by 1.5 dB, so it is not
 used.
 
+## CI time
+
+No whole `.ci/run` has completed at this commit yet. Two clean-clone runs on 2026-12-19 were
+stopped: the first after its other benches had finished (about 45 minutes in) while the trim
+bench still ran, the second when a trim segment ran out of memory, which led to the present
+limit of two trim simulations a sample. From the measured bench times, a whole run takes
+about 90 minutes on 8 cores, three times the 30 minutes that CI aims at. The trim bench is
+the longest chain: three samples, each three steps of 440 ns of whole-circuit simulation.
+
 ## Changes from the reference design
 
 The technique follows the 0.2 to 2 GHz time-interleaved multistage switched-capacitor delay
@@ -132,6 +151,16 @@ version differs in three ways.
 - Each path has a 7-bit offset trim of 0.5 mV steps at its buffer, because bulk inverters
   mismatch more than SOI ones and the path offsets would otherwise set an Fs/8 spur near
   -25 dBc.
+
+## Planted faults
+
+Each fault is a patch that signoff applies to a copy of the project, whose first lines say
+that it is a deliberate test bug.
+
+| Fault | Slip | Row it must fail | Seen in a copy |
+|---|---|---|---|
+| tests/faults/swapped_stage3_windows.patch | stage-3 windows of paths 1 and 2 wired to each other's switches | function_typical | smoke SNDR 8.4 dB at tt (`signoff sim`, schematic) |
+| tests/faults/early_valid.patch | VALID one frame early in the pointer logic | logic_bench | 138 failed checks (`bash scripts/logic_bench.sh`) |
 
 ## Documents
 
