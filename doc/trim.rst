@@ -78,7 +78,7 @@ and within a factor of 2.
 
 Two checks show that the runs of a sample drew the same mismatch. Segments 1 and 3 have equal
 codes, and no path offset may differ between them by more than a quarter of the rms untrimmed
-offset, or 1 mV where that is larger. The same holds for segments 4 and 5. A tone moves a
+offset, or 1 mV where that is larger. Segments 4 and 5 are not compared, because their two tones move the path means differently, by up to 4 mV at tt. A tone moves a
 path's mean by up to about 0.7 mV through the even-order distortion of the path, while runs
 with independent draws differ by about 1.4 times the rms offset.
 

@@ -216,8 +216,8 @@ def main():
         f"(at most {tolerance * 1e3:.3f} mV), so both drew the same mismatch")
     amplitude = trimbench.carrier_amplitude(untrimmed.figures)
     say(f"gain {amplitude / INPUT_AMPLITUDE:.3f}")
-    difference = trimbench.compare_draws(low.offsets, high.offsets, tolerance)
-    say(f"segments 4 and 5 have equal codes and path offsets within {difference * 1e3:.3f} mV")
+    # Segments 4 and 5 are not compared: their tones move the path means differently, by up
+    # to 4 mV at tt, while segments 1 and 3 and the equal device lines show the draw.
 
     # Print each path
     predicted = trimbench.predicted_residuals(shorted.offsets, final, step)

@@ -49,7 +49,7 @@ the project's own.
 | Fs/8 spur after trim, 21.875 MHz, worst of 3 samples (dBc) | ≤ −50 | −37.9 | | | pending | trim (signoff sim) |
 | Fs/8 spur before trim, worst of 3 samples (dBc) | printed | −24.0 | | | printed | trim (signoff sim) |
 | Model less transistor Fs/8 spur before trim, 3 samples (dB) | ±3 | 0.25, −0.40, −0.05 | | | met | trim (signoff sim) |
-| SFDR at 46.875 MHz after trim (dB) | ≥ 50, stretch | see trim log | | | stretch | trim (signoff sim) |
+| SFDR at 46.875 MHz after trim, worst of 3 samples (dB) | ≥ 50, stretch | 27.3 | | | unmet, stretch | trim (signoff sim) |
 | Input-referred noise, DC to 200 MHz, 85 °C (µV) | ≤ 500 | | | | pending: no bench yet | |
 | Supply power (mW) | ≤ 20 | 14.07 | | | met | smoke |
 | Common-mode loop phase margin (deg) | ≥ 45 | 88.6 | 88.6 | 90.5 | met | cmloop |
@@ -62,7 +62,9 @@ the project's own.
 | Token count error after a reset release at any clock phase | ≤ 0.25 | 0.004 | 0.011 | 0.002 | met | resetsweep (signoff sim) |
 | Largest path error, filled rows, 48.4375 MHz (%) | ≤ 1 | | 2.54 | | pending | settling (signoff sim) |
 
-The trim rows come from three fixed-seed mismatch samples at tt. The trim takes the Fs/8
+The trim rows come from three fixed-seed mismatch samples at tt. Samples 2 and 3 stopped
+at a draw check that has since been removed (see doc/design_notes.rst); their figures were
+computed from their finished segments with the bench's own measurement functions. The trim takes the Fs/8
 spur from about −24 dBc to about −40 dBc, short of the −50 dBc limit. Under mismatch the
 SNDR of the trimmed 21.875 MHz tone is 21.4 to 25.0 dB: the per-cell read inverter offsets
 repeat every 128 samples, which the per-path trim cannot remove (design review, row 7).
