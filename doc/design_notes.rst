@@ -104,7 +104,9 @@ Trim short of -50 dBc (open)
    steps were 0.66 to 0.92 mV per code at the output. The residue is not yet split between
    the step fitted at ±16 codes, the binary weights of the DAC and the per-cell read
    offsets, which also hold the SNDR of the trimmed tone to 21 to 25 dB under mismatch. The
-   row stays in signoff/pending. In the same runs, samples 2 and 3 stopped at the draw
+   row stays in signoff/pending. In sample 1 the measured residues reached 3.1 mV against
+   0.36 mV predicted, and path 7, at code 0, moved by 3.4 mV, so the trim of one path
+   appears to disturb the others, for example through the shared NBT line. In the same runs, samples 2 and 3 stopped at the draw
    check between segments 4 and 5, whose 21.875 and 46.875 MHz tones moved the path means
    apart by 3.1 and 4.0 mV. Only segments 1 and 3 are compared now; the figures of samples
    2 and 3 in the README were computed from their finished segments with the bench's own
