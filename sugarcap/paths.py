@@ -2,9 +2,8 @@
 
 import numpy as np
 
+from .frames import PATHS
 from .measure import MeasureError
-
-PATHS = 8
 
 
 def path_phasors(times, values, paths, freq):

@@ -209,8 +209,7 @@ def segment_deck(header, netlist, includes, harness, amplitude, freq, codes, sto
     ]
     for path in range(PATHS):
         lines.append(".param " + " ".join(f"{name}={bit}" for name, bit in pins[7 * path:7 * path + 7]))
-    lines += ["", "* KLU runs the whole circuit several times faster than the default solver",
-              ".option klu", "", ".control", "set num_threads=1", "save v(outp) v(outn) v(ckl) v(valid)"]
+    lines += ["", ".control", "set num_threads=1", "save v(outp) v(outn) v(ckl) v(valid)"]
     for path in range(PATHS):
         lines.append("save " + " ".join(f"v({name})" for name, _ in pins[7 * path:7 * path + 7]))
     lines.append(f"tran 50p {stop:.6g}")
