@@ -5,9 +5,10 @@ Delay bench: code 1, then codes 8 and 16, 46.875 MHz
 .include circuit/pointer_logic.spice
 
 * tone starts once the output is valid, so that its onset gives the whole cycles
+* It rises over its first cycle, which cancels the first-order transient of the couplings.
 .param fin=46.875e6 ton=80n
-vsp vsp 0 sin(0.9 0.05 {fin} {ton})
-vsn vsn 0 sin(0.9 -0.05 {fin} {ton})
+bsp vsp 0 v=0.9+0.05*min(max((time-ton)*fin,0),1)*sin(2*pi*fin*(time-ton))
+bsn vsn 0 v=0.9-0.05*min(max((time-ton)*fin,0),1)*sin(2*pi*fin*(time-ton))
 
 * DELAY = code - 1: 0 until 428 ns, 7 until 508 ns, then 15
 * Each change falls midway between CKL edges and reaches the output 1.5 frames later.

@@ -6,9 +6,10 @@ Stage-2 settling bench: filled rows, a tone off the frame grid
 
 * 48.4375 MHz makes 15.5 cycles in the 320 ns between rewrites of a cell, so every cell
 * holds the opposite of its next sample and any stage-2 residue shows as a path error
+* It rises over its first cycle, which cancels the first-order transient of the couplings.
 .param fin=48.4375e6 ton=20n
-vsp vsp 0 sin(0.9 0.05 {fin} {ton})
-vsn vsn 0 sin(0.9 -0.05 {fin} {ton})
+bsp vsp 0 v=0.9+0.05*min(max((time-ton)*fin,0),1)*sin(2*pi*fin*(time-ton))
+bsn vsn 0 v=0.9-0.05*min(max((time-ton)*fin,0),1)*sin(2*pi*fin*(time-ton))
 
 * code 1
 vd0 d0 0 0

@@ -5,9 +5,10 @@ Smoke bench: code 2, 46.875 MHz
 .include circuit/pointer_logic.spice
 
 * tone from 20 ns, 100 mV peak differential
+* It rises over its first cycle, which cancels the first-order transient of the couplings.
 .param fin=46.875e6 ton=20n
-vsp vsp 0 sin(0.9 0.05 {fin} {ton})
-vsn vsn 0 sin(0.9 -0.05 {fin} {ton})
+bsp vsp 0 v=0.9+0.05*min(max((time-ton)*fin,0),1)*sin(2*pi*fin*(time-ton))
+bsn vsn 0 v=0.9-0.05*min(max((time-ton)*fin,0),1)*sin(2*pi*fin*(time-ton))
 
 * code 2
 vd0 d0 0 {vdd}

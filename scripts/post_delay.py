@@ -13,7 +13,7 @@ FRAME = 20e-9
 # Windows of the deck. A code change at 428 or 508 ns is taken at the next CKL edge
 # (438 or 518 ns) and reaches the output about 18 ns later.
 ONSET_WINDOW = (75e-9, 140e-9)
-CODE1_WINDOW = (115e-9, 434e-9)
+CODE1_WINDOW = (125e-9, 444e-9)
 CODE8_WINDOW = (455e-9, 534e-9)
 CODE16_WINDOW = (535e-9, 614e-9)
 
@@ -28,9 +28,10 @@ def window(span, count):
     return times[:count], values[:count]
 
 
-# Whole cycles from the onset of the tone at code 1
+# Whole cycles from the onset of the tone at code 1. The tone rises over its first cycle,
+# so a low threshold keeps the onset within a few ns of the tone's start.
 times, values = window(ONSET_WINDOW, 26)
-onset = onset_time(times, values, 0.2 * np.max(np.abs(values - np.median(values[:8]))))
+onset = onset_time(times, values, 0.05 * np.max(np.abs(values - np.median(values[:8]))))
 print(f"delay: output onset {onset * 1e9:.2f} ns, tone on at {TONE_ON * 1e9:.2f} ns", flush=True)
 
 # Code 1: latency, SNDR and HD3 over 128 samples

@@ -5,8 +5,9 @@ import numpy as np
 from sugarcap.bench import INPUT_AMPLITUDE, load, report
 from sugarcap.measure import tone_gain
 
-# Output windows of the deck; the tone switches at 150 ns in, about 172 ns out
-TONES = ((21.875e6, 80e-9, 170e-9), (146.875e6, 182e-9, 262e-9))
+# Output windows of the deck, after each tone's first cycle; the tone switches at 157 ns
+# in, about 179 ns out
+TONES = ((21.875e6, 90e-9, 175e-9), (146.875e6, 188e-9, 268e-9))
 
 data = load("flatness.txt")
 gains = []

@@ -48,12 +48,17 @@ class Segment:
     freq: float
     codes: np.ndarray
     fund_bin: int = 0
+    later: np.ndarray = None
+    stop: float = trimbench.STOP
 
 
 @dataclass
 class Result:
     offsets: np.ndarray
     figures: dict
+    values: np.ndarray
+    paths: np.ndarray
+    instants: np.ndarray
 
 
 def say(text):
@@ -92,7 +97,8 @@ class Bench:
         folder = self.folder / f"segment{segment.number}"
         folder.mkdir(parents=True, exist_ok=True)
         deck = trimbench.segment_deck(self.header, self.netlist, self.includes, self.harness,
-                                      segment.amplitude, segment.freq, segment.codes)
+                                      segment.amplitude, segment.freq, segment.codes,
+                                      segment.later, segment.stop)
 
         # Check that the decks differ in parameters alone
         trimbench.check_same_devices([*self.decks, deck])
@@ -101,6 +107,9 @@ class Bench:
         (folder / "trim.txt").unlink(missing_ok=True)
 
         codes = " ".join(f"{code:+d}" for code in segment.codes)
+        if segment.later is not None:
+            later = " ".join(f"{code:+d}" for code in segment.later)
+            codes += f", then {later} from {trimbench.CODE_SWITCH * 1e9:.0f} ns"
         say(f"segment {segment.number}, {segment.label}, codes {codes}: started")
         with open(folder / "ngspice.log", "w") as log:
             process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder,
@@ -149,37 +158,58 @@ class Bench:
         if "transient op" in text.lower():
             say(f"{name}: the operating point converged only through the transient fallback")
 
-        # Check the trim pins
+        # Check the trim pins early in the run and at its end
+        later = segment.codes if segment.later is None else segment.later
         pins = [pin for pin, _ in trimbench.pin_parameters(segment.codes)]
-        measures = trimbench.read_measures(text, [trimbench.pin_measure(pin) for pin in pins])
-        levels = {pin: measures[trimbench.pin_measure(pin)] for pin in pins}
-        trimbench.check_pins(levels, segment.codes, self.vdd)
+        for late, codes in ((False, segment.codes), (True, later)):
+            names = [trimbench.pin_measure(pin, late) for pin in pins]
+            measures = trimbench.read_measures(text, names)
+            trimbench.check_pins({pin: measures[trimbench.pin_measure(pin, late)] for pin in pins},
+                                 codes, self.vdd)
 
         # Take 128 samples from two frames after VALID
         data = load(f"segment{segment.number}/trim.txt", extra=["v(valid)"])
         valid = trimbench.valid_from(data["time"], data["v(valid)"], self.vdd / 2)
-        instants, values, paths = output_samples(data, self.vdd, valid + SETTLE, trimbench.STOP)
+        instants, values, paths = output_samples(data, self.vdd, valid + SETTLE, segment.stop)
         if instants.size < trimbench.SAMPLES:
             raise trimbench.TrimBenchError(
                 f"{name}: VALID rose at {valid * 1e9:.1f} ns, which leaves {instants.size} samples "
                 f"before the end of the run, not {trimbench.SAMPLES}")
-        values = values[:trimbench.SAMPLES]
-        offsets = trimbench.window_offsets(values, paths[:trimbench.SAMPLES])
+        window = values[:trimbench.SAMPLES]
+        offsets = trimbench.window_offsets(window, paths[:trimbench.SAMPLES])
         say(f"{name}: VALID at {valid * 1e9:.1f} ns, samples from {instants[0] * 1e9:.1f} ns, "
-            f"mean output {np.mean(values) * 1e3:+.2f} mV")
+            f"mean output {np.mean(window) * 1e3:+.2f} mV")
+        if segment.later is not None and instants[trimbench.SAMPLES - 1] > trimbench.CODE_SWITCH + 5e-9:
+            raise trimbench.TrimBenchError(
+                f"{name}: the window at the first codes ends at "
+                f"{instants[trimbench.SAMPLES - 1] * 1e9:.1f} ns, after the codes change")
 
         figures = {}
         if segment.amplitude:
-            figures = spectrum(values, segment.fund_bin)
+            figures = spectrum(window, segment.fund_bin)
             say(f"{name}: carrier {trimbench.carrier_amplitude(figures) * 1e3:.2f} mV, "
                 f"Fs/8 spur {figures['fs8_spur_dbc']:.1f} dBc in bin {figures['fs8_spur_bin']}, "
                 f"SFDR {figures['sfdr_db']:.1f} dB in bin {figures['sfdr_bin']}, "
                 f"SNDR {figures['sndr_db']:.1f} dB")
-        return Result(offsets, figures)
+        return Result(offsets, figures, values, paths, instants)
 
 
 def millivolts(values):
     return " ".join(f"{value * 1e3:+.2f}" for value in values)
+
+
+def compare(label, first, second, tolerance):
+    """Print the path offset shift between two runs of equal codes; True where it stays in tolerance."""
+    shift = np.asarray(second.offsets) - np.asarray(first.offsets)
+    try:
+        largest = trimbench.compare_draws(first.offsets, second.offsets, tolerance)
+        verdict = "within"
+    except trimbench.TrimBenchError:
+        largest = float(np.max(np.abs(shift)))
+        verdict = "MISSES"
+    say(f"draw check, {label}: shift per path (mV) {millivolts(shift)}, largest "
+        f"{largest * 1e3:.3f} mV, {verdict} the {tolerance * 1e3:.3f} mV tolerance")
+    return verdict == "within", largest
 
 
 def main():
@@ -189,43 +219,49 @@ def main():
         f"{trimbench.STOP * 1e9:.0f} ns a segment")
     zero = np.zeros(PATHS, dtype=int)
 
-    # Measure the untrimmed offsets and the trim step side by side. The step comes from a
-    # run with a known code pattern, so neither run waits for the other. No sample runs
-    # more than two simulations at once, because each holds about 1.8 GB.
+    # Measure the untrimmed offsets, then the step from a known code pattern in the same run,
+    # beside the untrimmed tone
     calibration = calibration_codes()
-    shorted, stepped = bench.run(
-        Segment(1, "shorted input", 0.0, LOW_TONE, zero),
-        Segment(2, "shorted input with the calibration codes", 0.0, LOW_TONE, calibration))
+    shorted, untrimmed = bench.run(
+        Segment(1, "shorted input", 0.0, LOW_TONE, zero, later=calibration, stop=trimbench.CAL_STOP),
+        Segment(2, "untrimmed 21.875 MHz tone", INPUT_AMPLITUDE / 2, LOW_TONE, zero, LOW_BIN))
 
-    # Fit the step to the calibration run, starting from the nominal step at the design gain
+    # Fit the step to the calibration codes, against the same cells at zero codes
+    start = int(np.searchsorted(shorted.instants, trimbench.CAL_FROM))
+    change = trimbench.same_cell_change(shorted.values, shorted.paths, start)
+    say(f"calibration samples from {shorted.instants[start] * 1e9:.1f} ns, "
+        f"change per path (mV) {millivolts(change)}")
     guess = trimbench.nominal_step(NOMINAL_GAIN * INPUT_AMPLITUDE, INPUT_AMPLITUDE)
     say(f"nominal step {guess * 1e3:+.3f} mV per code at a gain of {NOMINAL_GAIN}")
-    result = trim(shorted.offsets, stepped.offsets, calibration, guess)
+    result = trim(shorted.offsets, shorted.offsets + change, calibration, guess)
     final, step, at_limit = result.codes, result.step, result.at_limit
     say(f"fitted step {step * 1e3:+.3f} mV per code")
 
-    # Measure the untrimmed and the trimmed 21.875 MHz tone, then the trimmed 46.875 MHz tone
-    untrimmed, low = bench.run(
-        Segment(3, "untrimmed 21.875 MHz tone", INPUT_AMPLITUDE / 2, LOW_TONE, zero, LOW_BIN),
-        Segment(4, "trimmed 21.875 MHz tone", INPUT_AMPLITUDE / 2, LOW_TONE, final, LOW_BIN))
-    (high,) = bench.run(
-        Segment(5, "trimmed 46.875 MHz tone", INPUT_AMPLITUDE / 2, HIGH_TONE, final, HIGH_BIN))
-    tolerance = trimbench.draw_tolerance(shorted.offsets)
-    difference = trimbench.compare_draws(shorted.offsets, untrimmed.offsets, tolerance)
-    say(f"segments 1 and 3 have equal codes and path offsets within {difference * 1e3:.3f} mV "
-        f"(at most {tolerance * 1e3:.3f} mV), so both drew the same mismatch")
+    # Measure the trimmed tones and the residue with the input shorted
+    low, high, residue = bench.run(
+        Segment(3, "trimmed 21.875 MHz tone", INPUT_AMPLITUDE / 2, LOW_TONE, final, LOW_BIN),
+        Segment(4, "trimmed 46.875 MHz tone", INPUT_AMPLITUDE / 2, HIGH_TONE, final, HIGH_BIN),
+        Segment(5, "shorted input at the final codes", 0.0, LOW_TONE, final))
     amplitude = trimbench.carrier_amplitude(untrimmed.figures)
     say(f"gain {amplitude / INPUT_AMPLITUDE:.3f}")
-    # Segments 4 and 5 are not compared: their tones move the path means differently, by up
-    # to 4 mV at tt, while segments 1 and 3 and the equal device lines show the draw.
+
+    # Compare runs of equal codes; a miss is a tone moving the path means or another draw
+    tolerance = trimbench.draw_tolerance(shorted.offsets)
+    checks = [compare("shorted and untrimmed tone, zero codes", shorted, untrimmed, tolerance),
+              compare("shorted and 21.875 MHz tone, final codes", residue, low, tolerance),
+              compare("shorted and 46.875 MHz tone, final codes", residue, high, tolerance),
+              compare("21.875 and 46.875 MHz tones, final codes", low, high, tolerance)]
+    misses = sum(not within for within, _ in checks)
+    shift = max(largest for _, largest in checks)
 
     # Print each path
     predicted = trimbench.predicted_residuals(shorted.offsets, final, step)
     for path in range(PATHS):
         say(f"path {path}: offset {shorted.offsets[path] * 1e3:+.2f} mV, "
-            f"code {calibration[path]:+d} gave {stepped.offsets[path] * 1e3:+.2f} mV, "
-            f"code {final[path]:+d}, residual {predicted[path] * 1e3:+.2f} mV predicted, "
-            f"{low.offsets[path] * 1e3:+.2f} mV measured")
+            f"code {calibration[path]:+d} moved it by {change[path] * 1e3:+.2f} mV, "
+            f"code {final[path]:+d}, residue {predicted[path] * 1e3:+.2f} mV predicted, "
+            f"{residue.offsets[path] * 1e3:+.2f} mV shorted, {low.offsets[path] * 1e3:+.2f} mV "
+            f"with the 21.875 MHz tone")
     for path in at_limit:
         needed = -shorted.offsets[path] / step
         say(f"path {path} needs code {needed:+.1f}, so it is clipped at {final[path]:+d}")
@@ -233,15 +269,17 @@ def main():
     if ends:
         say(f"at the end of the trim range: path {', '.join(ends)}")
     say(f"offsets before trim (mV): {millivolts(shorted.offsets)}")
-    say(f"offsets after trim (mV): {millivolts(low.offsets)}")
+    say(f"offsets after trim, shorted (mV): {millivolts(residue.offsets)}")
+    say(f"trimmed 21.875 MHz tone: SNDR {low.figures['sndr_db']:.1f} dB under mismatch")
 
     # Compare the model with the transistors before trim
     model_error = trimbench.model_error_db(shorted.offsets, untrimmed.figures)
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     seconds = cpu.ru_utime + cpu.ru_stime
-    say(f"ngspice used {seconds:.0f} CPU s for 5 segments, "
-        f"{seconds / (5 * trimbench.STOP * 1e9):.2f} CPU s per simulated ns")
+    simulated = (4 * trimbench.STOP + trimbench.CAL_STOP) * 1e9
+    say(f"ngspice used {seconds:.0f} CPU s for 5 segments, {seconds / simulated:.2f} CPU s per "
+        f"simulated ns")
 
     report("spur_dbc", low.figures["fs8_spur_dbc"])
     report("untrimmed_spur_dbc", untrimmed.figures["fs8_spur_dbc"])
@@ -249,6 +287,9 @@ def main():
     report("model_error_db", model_error)
     report("trimmed_sndr_db", low.figures["sndr_db"])
     report("paths_at_limit", trimbench.paths_at_limit(final))
+    report("residue_rms_mv", float(np.sqrt(np.mean(residue.offsets ** 2))) * 1e3)
+    report("tone_shift_mv", shift * 1e3)
+    report("draw_misses", misses)
 
 
 if __name__ == "__main__":

@@ -15,6 +15,14 @@ STOP = 440e-9
 TONE_ON = 20e-9
 PIN_TIME = 100e-9
 
+# Calibration codes follow the zero codes in the shorted-input run. The pins move 7 ns into a
+# frame, after the last zero-code cell was written, and the new codes reach every path's
+# output two frames later.
+CODE_SWITCH = 420e-9
+CAL_FROM = CODE_SWITCH + 40e-9
+CAL_SAMPLES = 16
+CAL_STOP = 505e-9
+
 # Trim step referred to the differential input at tt
 INPUT_LSB = 0.5e-3
 
@@ -59,6 +67,37 @@ def check_pins(levels, codes, vdd):
         if abs(levels[name] - bit * vdd) > 0.1 * vdd:
             raise TrimBenchError(
                 f"trim pin {name} is at {levels[name]:.3g} V, not {bit * vdd:.3g} V")
+
+
+def same_cell_change(values, paths, start, count=CAL_SAMPLES):
+    """Change of each path's output between samples start + i and the sample 128 earlier.
+
+    Both samples of a pair come from the same storage cell, because the rows repeat every
+    16 frames, so the cell offsets cancel. The change is taken relative to the mean of the
+    eight paths, like the path offsets.
+    """
+    values = np.asarray(values, dtype=float)
+    paths = np.asarray(paths)
+    if values.ndim != 1 or values.shape != paths.shape:
+        raise TrimBenchError("need one path number for each sample")
+    if count < PATHS or count % PATHS:
+        raise TrimBenchError(f"need whole frames of {PATHS} samples, got {count}")
+    if start < SAMPLES or start + count > values.size:
+        raise TrimBenchError(
+            f"samples {start} to {start + count - 1} and the 128 before them do not lie in "
+            f"the {values.size} samples of the run")
+    if not np.all(np.isfinite(values[start - SAMPLES:start + count])):
+        raise TrimBenchError("samples hold NaN or infinite values")
+    later = np.arange(start, start + count)
+    if not np.array_equal(paths[later], paths[later - SAMPLES]):
+        raise TrimBenchError("the samples 128 apart belong to different paths")
+    if not np.array_equal(paths[later], (paths[start] + np.arange(count)) % PATHS):
+        raise TrimBenchError("the path numbers do not step by one slot at a time")
+
+    # Average each path's change over the frames
+    change = values[later] - values[later - SAMPLES]
+    means = np.array([change[paths[later] == path].mean() for path in range(PATHS)])
+    return means - means.mean()
 
 
 def read_measures(text, names):
@@ -120,7 +159,8 @@ def draw_tolerance(offsets):
 def compare_draws(first, second, tolerance):
     """Largest path offset difference between two runs with equal codes.
 
-    Fails when it exceeds tolerance, because the runs then drew other mismatch.
+    Fails when it exceeds tolerance, because the runs then drew other mismatch or the
+    signal moved the path means.
     """
     first = np.asarray(first, dtype=float)
     second = np.asarray(second, dtype=float)
@@ -177,28 +217,42 @@ def paths_at_limit(codes):
 
 
 def check_same_devices(decks):
-    """Fail unless the decks differ in .param lines alone, so they draw the same mismatch."""
+    """Fail unless the decks differ in .param lines and their .control blocks alone.
+
+    Neither defines a device, so the decks draw the same mismatch.
+    """
     split = [deck.splitlines() for deck in decks]
     if len({len(lines) for lines in split}) > 1:
         raise TrimBenchError("the decks differ in their number of lines")
+    control = False
     for number, lines in enumerate(zip(*split), start=1):
-        if len(set(lines)) > 1 and not all(PARAMETER_LINE.match(line) for line in lines):
+        if len(set(lines)) > 1 and not control and not all(PARAMETER_LINE.match(line) for line in lines):
             raise TrimBenchError(f"the decks differ in line {number}, which is no .param line")
+        if len(set(line.strip().lower() for line in lines)) == 1:
+            control = {".control": True, ".endc": False}.get(lines[0].strip().lower(), control)
 
 
-def segment_deck(header, netlist, includes, harness, amplitude, freq, codes, stop=STOP):
-    """Deck of one segment: the circuit at code 1 with the given input tone and trim codes."""
+def segment_deck(header, netlist, includes, harness, amplitude, freq, codes, later=None,
+                 stop=STOP):
+    """Deck of one segment: the circuit at code 1 with the given input tone and trim codes.
+
+    The codes move to later at CODE_SWITCH, where later is given.
+    """
     pins = pin_parameters(codes)
+    late_pins = pin_parameters(codes if later is None else later)
+    switch = CODE_SWITCH if later is not None else 1.0
+    if later is not None and not PIN_TIME < switch < stop - 1e-9:
+        raise TrimBenchError(f"the code change at {switch:.3g} s does not fall inside the run")
     lines = [
         "Trim bench segment",
         f'.include "{header}"',
         f'.include "{netlist}"',
         *(f'.include "{path}"' for path in includes),
         "",
-        "* input tone from after reset, zero amplitude for a shorted input",
+        "* input tone from after reset, rising over its first cycle; zero amplitude for a shorted input",
         f".param amp={amplitude:.6g} fin={freq:.6g} ton={TONE_ON:.6g}",
-        "vsp vsp 0 sin(0.9 {amp} {fin} {ton})",
-        "vsn vsn 0 sin(0.9 {-amp} {fin} {ton})",
+        "bsp vsp 0 v=0.9+amp*min(max((time-ton)*fin,0),1)*sin(2*pi*fin*(time-ton))",
+        "bsn vsn 0 v=0.9-amp*min(max((time-ton)*fin,0),1)*sin(2*pi*fin*(time-ton))",
         "",
         "* code 1",
         *(f"vd{bit} d{bit} 0 0" for bit in range(4)),
@@ -207,21 +261,27 @@ def segment_deck(header, netlist, includes, harness, amplitude, freq, codes, sto
         "",
         "* trim codes, after the defaults of the harness",
     ]
+    lines.append(f".param tcode={switch:.6g}")
     for path in range(PATHS):
         lines.append(".param " + " ".join(f"{name}={bit}" for name, bit in pins[7 * path:7 * path + 7]))
+    for path in range(PATHS):
+        lines.append(".param " + " ".join(f"u{name[1:]}={bit}"
+                                          for name, bit in late_pins[7 * path:7 * path + 7]))
     lines += ["", ".control", "set num_threads=1", "save v(outp) v(outn) v(ckl) v(valid)"]
     for path in range(PATHS):
         lines.append("save " + " ".join(f"v({name})" for name, _ in pins[7 * path:7 * path + 7]))
     lines.append(f"tran 50p {stop:.6g}")
     lines += [f"meas tran {pin_measure(name)} find v({name}) at={PIN_TIME:.6g}" for name, _ in pins]
+    lines += [f"meas tran {pin_measure(name, late=True)} find v({name}) at={stop - 1e-9:.6g}"
+              for name, _ in pins]
     lines += ["set wr_singlescale", "set wr_vecnames", "wrdata trim.txt v(outp) v(outn) v(ckl) v(valid)",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def pin_measure(name):
-    """Name of the measure that reads the trim pin name."""
-    return f"pin_{name}"
+def pin_measure(name, late=False):
+    """Name of the measure that reads the trim pin name, early in the run or at its end."""
+    return f"{'late' if late else 'pin'}_{name}"
 
 
 def resolve_include(path, root, folder, run_folder, parents=()):

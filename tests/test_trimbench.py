@@ -9,10 +9,10 @@ import pytest
 from sugarcap.measure import spectrum
 from sugarcap.trim import encode
 from sugarcap.trimbench import (
-    SAMPLES, STOP, TrimBenchError, carrier_amplitude, check_pins,
+    CAL_STOP, CODE_SWITCH, SAMPLES, STOP, TrimBenchError, carrier_amplitude, check_pins,
     check_same_devices, compare_draws, draw_tolerance, log_errors, model_error_db, nominal_step, paths_at_limit,
     pin_measure, pin_parameters, predicted_residuals, read_measures, resolve_include,
-    segment_deck, valid_from, window_offsets)
+    same_cell_change, segment_deck, valid_from, window_offsets)
 from sugarcap.wave import read_wrdata
 
 OFFSETS = np.array([4.0, -3.0, 1.5, 0.0, -7.0, 2.5, 6.0, -4.0]) * 1e-3
@@ -168,6 +168,58 @@ def test_window_offsets_reject_garbled_windows(values, paths):
         window_offsets(values, paths)
 
 
+# Calibration change against the same cells
+
+def calibrated_output(step, codes, first_path=3, frames=20, switch=16):
+    """Held samples of a shorted run whose codes move from zero to codes at frame switch.
+
+    Every sample carries the offset of its path and of the cell it is read from, and
+    the whole output drifts slowly, as after the coupling capacitors.
+    """
+    n = np.arange(8 * frames)
+    paths = (first_path + n) % 8
+    cells = np.random.default_rng(7).normal(0, 3e-3, (8, 16))
+    values = 0.6 + OFFSETS[paths] + cells[paths, (n // 8) % 16] + 2e-6 * n
+    values[8 * switch:] += step * np.asarray(codes)[paths[8 * switch:]]
+    return values, paths
+
+
+@pytest.mark.parametrize("step", [0.8e-3, -0.5e-3])
+def test_same_cell_change_gives_the_step_times_the_codes(step):
+    codes = np.array([16, -16, 16, -16, 16, -16, 16, -16])
+    values, paths = calibrated_output(step, codes)
+    change = same_cell_change(values, paths, 8 * 17)
+    assert change == pytest.approx(step * codes, abs=1e-12)
+
+
+def test_same_cell_change_follows_the_path_numbers():
+    codes = np.array([10, 0, 0, 0, 0, 0, 0, -10])
+    values, paths = calibrated_output(1e-3, codes)
+    change = same_cell_change(values, paths, 8 * 17 + 3)
+    assert change[0] == pytest.approx(10e-3, abs=1e-12)
+    assert change[7] == pytest.approx(-10e-3, abs=1e-12)
+    assert change[1:7] == pytest.approx(np.zeros(6), abs=1e-12)
+
+
+@pytest.mark.parametrize("start, count", [(100, 16), (8 * 19, 16), (8 * 17, 12), (8 * 17, 0)])
+def test_same_cell_change_rejects_samples_outside_the_run(start, count):
+    values, paths = calibrated_output(1e-3, [1] * 8)
+    with pytest.raises(TrimBenchError):
+        same_cell_change(values, paths, start, count)
+
+
+def test_same_cell_change_rejects_garbled_samples():
+    values, paths = calibrated_output(1e-3, [1] * 8)
+    with pytest.raises(TrimBenchError):
+        same_cell_change(values[:-1], paths, 8 * 17)
+    with pytest.raises(TrimBenchError):
+        same_cell_change(values, (paths + np.arange(paths.size) // 128) % 8, 8 * 17)
+    garbled = values.copy()
+    garbled[8 * 17 - 128] = np.nan
+    with pytest.raises(TrimBenchError):
+        same_cell_change(garbled, paths, 8 * 17)
+
+
 # Equal draws
 
 def test_draw_tolerance_is_a_quarter_of_the_rms_offset_above_its_floor():
@@ -278,6 +330,7 @@ def decks():
         segment_deck(*args, 0.0, 21.875e6, [0] * 8),
         segment_deck(*args, 0.0, 21.875e6, CODES),
         segment_deck(*args, 0.05, 46.875e6, CODES[::-1]),
+        segment_deck(*args, 0.0, 21.875e6, [0] * 8, CODES, CAL_STOP),
     ]
 
 
@@ -290,30 +343,47 @@ def test_segment_deck_sets_the_codes_after_the_harness():
     assert lines[0] == "Trim bench segment"
     assert lines.index('.include "/run/header.spice"') < lines.index('.include "/run/cells.spice"')
     harness = lines.index('.include "/root/harness.sp"')
-    codes = [number for number, line in enumerate(lines) if line.startswith(".param t")]
-    assert len(codes) == 8 and min(codes) > harness
+    codes = [number for number, line in enumerate(lines) if line[:10] in {f".param {p}{k}_" for p in "tu" for k in range(8)}]
+    assert len(codes) == 16 and min(codes) > harness
     assert "set num_threads=1" in lines
     assert ".param t2_0=1 t2_1=0 t2_2=1 t2_3=0 t2_4=0 t2_5=0 t2_6=1" in lines
+    assert ".param u2_0=1 u2_1=0 u2_2=1 u2_3=0 u2_4=0 u2_5=0 u2_6=1" in lines
+    assert ".param tcode=1" in lines
+
+
+def test_segment_deck_moves_the_codes_at_the_switch():
+    lines = decks()[3].splitlines()
+    assert f".param tcode={CODE_SWITCH:.6g}" in lines
+    assert ".param t2_0=0 t2_1=0 t2_2=0 t2_3=0 t2_4=0 t2_5=0 t2_6=0" in lines
+    assert ".param u2_0=1 u2_1=0 u2_2=1 u2_3=0 u2_4=0 u2_5=0 u2_6=1" in lines
+    assert f"tran 50p {CAL_STOP:.6g}" in lines
+    with pytest.raises(TrimBenchError):
+        segment_deck("/h", "/n", [], "/a", 0.0, 21.875e6, [0] * 8, CODES, CODE_SWITCH)
 
 
 @pytest.mark.parametrize(
     "old, new",
     [
-        ("vsn vsn 0 sin(0.9 {-amp}", "vsn vsn 0 sin(0.9 {amp}"),
-        ("tran 50p", "tran 100p"),
+        ("bsn vsn 0 v=0.9-amp", "bsn vsn 0 v=0.9+amp"),
+        ("* input tone", "r1 vsp 0 1k"),
         ('.include "/run/cells.spice"', '.include "/run/other.spice"'),
     ],
 )
 def test_check_same_devices_catches_another_line(old, new):
-    first, second, _ = decks()
+    first, second = decks()[:2]
     with pytest.raises(TrimBenchError, match="line"):
         check_same_devices([first, second.replace(old, new)])
     with pytest.raises(TrimBenchError, match="line"):
         check_same_devices([second.replace(old, new), first])
 
 
+def test_check_same_devices_passes_other_control_blocks():
+    first, second = decks()[:2]
+    check_same_devices([first, second.replace("tran 50p", "tran 100p")])
+
+
 def test_check_same_devices_catches_an_added_line():
-    first, second, _ = decks()
+    first, second = decks()[:2]
     with pytest.raises(TrimBenchError, match="number of lines"):
         check_same_devices([first, second.replace("* code 1\n", "* code 1\nr1 d0 0 1k\n")])
 
@@ -372,7 +442,10 @@ def test_ngspice_takes_the_codes_over_the_harness_defaults(tmp_path):
 
     # Stand-in harness with the pin sources and the saved nodes
     root, common, run = project(tmp_path)
-    pins = "\n".join(f".param {name}=0\nv{name} {name} 0 {{{name}*vdd}}" for name, _ in pin_parameters([0] * 8))
+    pins = "\n".join(f".param {name}=0 u{name[1:]}=0\n"
+                     f"v{name} {name} 0 pwl(0 {{{name}*vdd}} {{tcode}} {{{name}*vdd}} "
+                     f"{{tcode+1e-10}} {{u{name[1:]}*vdd}})"
+                     for name, _ in pin_parameters([0] * 8))
     (root / "benches" / "pins.sp").write_text(f"* pins\n{pins}\n")
     (root / "benches" / "harness.sp").write_text(
         "* harness\n.include benches/pins.sp\n"
@@ -380,8 +453,9 @@ def test_ngspice_takes_the_codes_over_the_harness_defaults(tmp_path):
     (tmp_path / "header.spice").write_text(".param vdd=1.8\n")
     (tmp_path / "cells.spice").write_text("* no cells\n")
     harness = resolve_include(root / "benches" / "harness.sp", root, common, run)
+    later = [-code for code in CODES]
     deck = segment_deck(tmp_path / "header.spice", tmp_path / "cells.spice", [], harness,
-                        0.05, 21.875e6, CODES)
+                        0.05, 21.875e6, CODES, later, CAL_STOP)
     run.mkdir()
     (run / "deck.sp").write_text(deck)
 
@@ -390,13 +464,16 @@ def test_ngspice_takes_the_codes_over_the_harness_defaults(tmp_path):
     text = done.stdout + done.stderr
     assert done.returncode == 0 and log_errors(text) == []
     names = [name for name, _ in pin_parameters(CODES)]
-    measures = read_measures(text, [pin_measure(name) for name in names])
-    check_pins({name: measures[pin_measure(name)] for name in names}, CODES, 1.8)
+    for late, codes in ((False, CODES), (True, later)):
+        measures = read_measures(text, [pin_measure(name, late) for name in names])
+        check_pins({name: measures[pin_measure(name, late)] for name in names}, codes, 1.8)
 
-    # Check the tone on the saved nodes
+    # Check the tone on the saved nodes: it rises over its first cycle
     data = read_wrdata(run / "trim.txt", ["v(outp)", "v(outn)", "v(ckl)", "v(valid)"])
-    assert data["time"][-1] == pytest.approx(STOP)
-    late = data["time"] > 40e-9
+    assert data["time"][-1] == pytest.approx(CAL_STOP)
+    ramp = (data["time"] > 25e-9) & (data["time"] < 60e-9)
+    assert np.max(np.abs(data["v(outp)"][ramp] - data["v(outn)"][ramp])) < 0.1 * 0.95
+    late = data["time"] > 70e-9
     difference = data["v(outp)"][late] - data["v(outn)"][late]
     assert np.max(difference) == pytest.approx(0.1, rel=1e-3)
     assert np.min(difference) == pytest.approx(-0.1, rel=1e-3)
