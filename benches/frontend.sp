@@ -8,7 +8,7 @@ vrst rstdrv 0 {vdd}
 rrst rstdrv RSTN 100 $ driver output resistance
 
 * Bias the blocks
-xbias VDD VSS IREF VG NBF VGO NBT bias
+xbias VDD VSS IREF VG NBF VGO NBT VCAS bias
 
 * Drive the input buffer from 50 Ohm per side into sampler loads
 vinp srcp 0 dc 0 ac 0.5 sin(0 50m 46.875meg)
@@ -30,6 +30,10 @@ xoa sump sumn outp outn VGO RSTN VDD VSS output_amp
 xclp outp VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 xcln outn VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 
+* Turn device bypass off
+* With bypass=1 from the configuration, the buffer's HD3 reads -64 dBc instead of -89 dBc at tt.
+.option bypass=0
+
 * Model one tracking sampler and seven idle ones
 .subckt sampler_load in VDD VSS
 xtn in VDD hold VSS sky130_fd_pr__nfet_01v8_lvt W=5.5 L=0.15 ad=1.595 as=1.595 pd=11.58 ps=11.58
@@ -50,8 +54,10 @@ let buffer_ma = 1000*@m.xib.xkp.msky130_fd_pr__nfet_01v8[id]
 let amp_ma = 1000*@m.xoa.xap.msky130_fd_pr__nfet_01v8[id]
 let buffer_out_v = v(bufp)
 let amp_out_v = v(outp)
+let amp_power_mw = amp_ma*v(VDD)
 echo "buffer_current_ma = $&buffer_ma"
 echo "amp_current_ma = $&amp_ma"
+echo "amp_power_mw = $&amp_power_mw"
 echo "buffer_out_v = $&buffer_out_v"
 echo "amp_out_v = $&amp_out_v"
 
@@ -116,6 +122,9 @@ echo "amp_pole_mhz = $&amp_pole_mhz"
 echo "amp_source_gain = $&chain_gain"
 echo "amp_source_bw_mhz = $&chain_bw_mhz"
 
+* Keep the amplifier thresholds for the saturation check
+save all @m.xoa.xap.msky130_fd_pr__nfet_01v8[vth] @m.xoa.xan.msky130_fd_pr__nfet_01v8[vth]
+
 * Measure the third harmonic at 46.875 MHz over three periods after 300 ns of settling
 * Pass 0 checks the harmonic fit on a 100 mV tone with HD3 of exactly -40 dBc. Passes 1 and 2 are
 * the buffer and the amplifier at nominal level, passes 3 and 4 the amplifier at about 0.15 V
@@ -167,6 +176,12 @@ foreach pass 0 1 2 3 4
   if $pass = 4
     echo "amp_large_out_peak_mv = $&peak_mv"
     echo "amp_large_hd3_dbc = $&hd3"
+
+    * Check saturation at the peaks, drain less gate overdrive
+    let margin_p = v(outp) - v(xoa.gp) + @m.xoa.xap.msky130_fd_pr__nfet_01v8[vth]
+    let margin_n = v(outn) - v(xoa.gn) + @m.xoa.xan.msky130_fd_pr__nfet_01v8[vth]
+    let amp_saturation_margin_v = min(minimum(margin_p), minimum(margin_n))
+    echo "amp_saturation_margin_v = $&amp_saturation_margin_v"
   end
 end
 
