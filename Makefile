@@ -24,8 +24,8 @@ sim: rtl
 smoke: rtl
 	signoff sim $(CONFIG) smoke --corner tt
 
-# Every configuration in signoff/, the locked limits files aside. Seven runs at once
-# leave room for the trim bench's own simulations in 24 GB, at about 1.8 GB each.
+# Every configuration in signoff/, the locked limits files aside. Seven runs at once, three
+# of them trim samples with two simulations each, stay within 24 GB at about 1.8 GB a run.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 signoff: rtl

@@ -21,7 +21,7 @@ vd3 d3 0 0
 .control
 set num_threads=1
 save v(outp) v(outn) v(ckl) v(vdd) i(vdd)
-tran 50p 200n
+tran 50p 172n
 set wr_singlescale
 set wr_vecnames
 wrdata smoke.txt v(outp) v(outn) v(ckl) v(vdd) i(vdd)

@@ -41,9 +41,32 @@ Whole-circuit simulation rate
    The first whole-circuit run at tt took more than 6 CPU seconds per simulated nanosecond.
    XSPICE lowers the transient tolerance trtol to 1 when a digital device is present, and
    the sparse solver spent as long factoring as the devices took to load. KLU and device
-   bypass bring it to about 3 s/ns. Restoring trtol to 7 halved it again, but then ngspice
-   rejects time steps after the Icarus bridge has advanced, and the run stops with a time
-   reversal error in the bridge, so trtol stays at 1.
+   bypass bring it to about 3.4 s/ns alone on the machine and 3.8 s/ns with seven other
+   runs beside it. The kit's transistor model adds five internal nodes to every device
+   (body resistor network and drain and source resistors), so the 3,200 fingers make about
+   15,700 equations, and 70 % of the time goes into loading them. About a quarter of the
+   time steps are rejected and retried.
+
+Transient tolerance kept at 1
+   XSPICE's transient tolerance (option xtrtol) was tried at 2, 3 and 7 against the
+   default of 1, with tolerances set before the runs: 0.05 mV on a path offset, 0.5 dB on
+   an SNDR or spur, 0.02 dB on a gain. Each pair ran the same deck at tt, a 200 ns smoke
+   run and a 440 ns trim segment (mismatch sample 1, 21.875 MHz tone, zero codes), on the
+   circuit of the first landing. xtrtol=7 ran 1.8 times faster but moved the path offsets of
+   the trim segment by up to 0.53 mV, the smoke gain by 0.035 dB and its SNDR by 0.8 dB.
+   xtrtol=2 and 3 moved the smoke SNDR by 0.76 and 0.99 dB and ran 1.2 and 1.5 times faster. None
+   was adopted. Raising the clock edges from 50 to 100 ps or a longer largest step gained
+   nothing, and the Gear method was slower.
+
+   The same runs show the numerical floor of the whole-circuit figures. Changing only the
+   largest step from 50 to 40 ps moved the smoke SNDR by 0.56 dB and held samples by up to
+   1.9 mV, while the trim segment's path offsets moved by only 0.07 mV. Against a run with
+   reltol=1e-4, the default settings read the smoke SNDR 0.66 dB low and its gain 0.035 dB
+   high, with held samples up to 1.3 mV apart, which is a timing error of about 30 ps on the
+   sampling edges. Device bypass accounts for part of it: without bypass the run was 37 %
+   slower and came within 0.62 mV and 0.05 dB of the reference. Whole-circuit SNDR figures
+   above about 40 dB therefore carry about ±0.7 dB, and path offsets about ±0.1 mV, from
+   the simulator alone. Bypass stays on, because CI could not hold the slower rate.
 
 Supply lost in long port lists
    The first row driver (166 ports), storage array (162) and sampler bank (109) ran with
@@ -80,9 +103,15 @@ Code changes read too early
 Trim bench too long for CI
    The first trim bench ran its five segments in three steps (offsets and untrimmed tone,
    then the first codes, then the trimmed tones), which put about 1.3 us of whole-circuit
-   simulation in sequence for each mismatch sample, over an hour of CI. The step is now
-   fitted to a run with a known pattern of ±16 codes that runs beside the untrimmed runs, so
-   each sample needs two steps.
+   simulation in sequence for each mismatch sample, over an hour of CI. The next one fitted
+   the step to a separate run with ±16 codes beside the untrimmed runs, in three steps of
+   440 ns. Now the shorted-input run moves to the ±16 codes after its zero-code window and
+   compares two frames of each path with the same cells 16 frames earlier, which cancels the
+   cell offsets without a 16-frame average. That run is 505 ns. The residue with the input
+   shorted takes the first four frames of the 46.875 MHz run, against the same cells at zero
+   codes, before its tone starts. Each sample now runs in two steps of two runs: the shorted
+   and untrimmed runs, then the two trimmed tones. A clean-clone CI run of the first landing
+   took 162 minutes with other work beside it.
 
 Trim step three times too large
    The first trim bench at tt fitted a step of 2.1 to 2.5 mV per code at the output, about
@@ -111,6 +140,59 @@ Trim short of -50 dBc (open)
    apart by 3.1 and 4.0 mV. Only segments 1 and 3 are compared now; the figures of samples
    2 and 3 in the README were computed from their finished segments with the bench's own
    functions.
+
+Trim DAC
+--------
+
+The entries below come from the crosspath bench (benches/crosspath.sp) of the sampler bank
+with its bias, the input buffer and the clock generator, run with ``signoff sim
+signoff/delayline.toml crosspath --corner CORNER`` on the schematic.
+
+Sinks that stopped
+   The first DAC cut its binary sinks off between enables and for every bit at 0. Their
+   drains fell to VSS and jumped back at every EN or code edge and kicked NBT, so one
+   path's step depended on the other paths' codes (design review, rows 12, 21 and 22). Every
+   sink now conducts all the time. Each bit has a bus switch and a dump switch, the sign and
+   EN switches lead the bus current to WP or WN, and the dump is an always-on copy of the
+   bus load in every path.
+
+Codes taken while the bus still held a cell
+   Unlatched codes changed the sign switches on a write bus that still held the cell just
+   written (design review, row 23). The seven bits of a path are now latched with the row
+   lines, on CKA for paths 0 to 3 and CKB for paths 4 to 7, in dynamic latches like the row
+   latches, and the EN switch sits next to the bus.
+
+2.4 LSB of DNL at the 31 to 32 carry
+   Each bit's sink was one device of its own width (W=1 to 32), and the kit gives each width
+   bin its own threshold. The sinks are now unit W=1 L=1 fingers, like the reference diode.
+
+0.75 LSB of crosstalk with steering alone
+   A bit's drain sat up to 39 mV lower on the bus than on the dump, from the bus's own trim
+   drop and the series sign and EN switches, so every steering change moved the drain and
+   coupled onto NBT through its overlap, and the L=1 sink current moved with its drain. Every
+   bit now has an lvt cascode that holds its drain near 0.27 V.
+
+Cascode gate moved by the steering edges
+   The first cascode gate line was a 2 µA diode without a capacitor, and it moved by 10 to
+   15 mV at the steering edges. It is now 30 µA from the bias block with 7 pF of gate, and
+   settles within 350 ns of the supply ramp at every corner (startup bench).
+
+LSB low after the cascodes
+   Unit fingers and the 0.27 V drain took the LSB to 0.43 mV. The NBT reference now has 24
+   fingers instead of 30, for 0.50 mV at tt, 0.71 mV at ss_cold and 0.45 mV at ff_hot.
+
+False operating point of the bench at ss_cold
+   The buffer-enable latches of the clock generator have no reset, and at ss_cold the
+   operating point of the block bench settled with the clock generator near mid-rail and VG
+   near 1 V. The bench now sets the latch and reset-chain nodes with .ic and the bias lines
+   with .nodeset. KLU gave the same false point at ss_cold and is not used in this bench.
+   The whole circuit has not shown it, but the latches should get a reset.
+
+Crosstalk still 0.4 to 0.5 LSB (open)
+   Path 0's written level still moves by 0.40 LSB at tt, 0.51 at ss_cold and 0.54 at ff_hot
+   when the other paths' codes change at every frame, against 0.1 LSB. The path is not yet
+   separated between NBT, the cascode gate and the shared input. The row stays in
+   signoff/pending.
 
 Front end and bias
 ------------------
@@ -146,54 +228,74 @@ Slow PMOS reference
    ff_hot.
 
 Amplifier current from its replica
-   The VGO diode sits at 0.83 V while the amplifier drains sit at 1.5 V, and DIBL at
-   L=0.15 gives the amplifier 1.4 times the current of its fingers' diode. The diode is fed
-   16 µA for 48 fingers, which gives 1.10 mA at tt.
+   The VGO diode sits at 0.97 V while the amplifier drains sit at 1.28 V, and DIBL at
+   L=0.15 gives each amplifier finger about 1.13 times the current of the diode. The diode
+   is fed 56 µA for 32 fingers, which gives 2.02 mA at tt. The 40 extra reference fingers
+   on pb bring NBF up about 15 ns later at tt and ff_hot.
 
 Output amplifier swing
-   The amplifier's quiescent drop is only 1.1 mA × 270 Ω = 0.3 V, so a swing of ±0.3 V a
-   side nearly cuts it off and gives HD3 of -37 to -39 dBc. HD3 stays below -50 dBc up to
-   about ±0.14 V a side at every corner, which covers the nominal ±0.10 to ±0.12 V. This is
-   left as it is in the first cut, and the hd3 row of the whole circuit judges it.
+   Each side runs 32 fingers (W=1, L=0.15) at 2.0 mA into 260 Ω, a quiescent drop of
+   0.52 V. The first cut ran 48 fingers at 1.1 mA into 270 Ω, and its 0.3 V of drop let a
+   swing of ±0.3 V a side nearly cut it off, with HD3 of -37 to -39 dBc at 124 mV in. The
+   gain is unchanged, the -3 dB frequency with the 700 Ω source rises from 418 to 459 MHz
+   at ss_cold, and the extra power is 3.4 mW at tt. HD3 at 124 mV in per side (±0.28 to
+   ±0.33 V out) is now -42 to -44 dBc, and at the peaks of that tone the drain stays at
+   least 0.53 V above the gate overdrive (ss_cold).
+
+   HD3 below -50 dBc at 124 mV in is out of reach at this current. The gain and the -3 dB
+   frequency into 1 pF hold gm near 12 mS, and 124 mV in then swings the drain current by
+   about 70 % of its bias, where the transistor's own compression sets HD3. A DC sweep of
+   the transistor alone at gm = 12 mS puts -50 dBc at about 3 mA for L=0.15. In runs of the
+   amplifier alone with the frontend stimulus and loads, fingers of L=0.25 and 0.35 gained
+   1 to 3 dB at tt, but their gate capacitance took the -3 dB frequency with the 700 Ω
+   source to 453 and 414 MHz at tt. Source degeneration of 10 to 30 Ω gained 1.5 to 3 dB
+   only by giving up 7 to 11 % of the gain.
 
 Front-end results
 -----------------
 
-All figures are from the schematic, before the trim reference moved to 16 µA. cmloop and startup were run with
+All figures are from the schematic. cmloop and startup were run with
 ``signoff sim signoff/delayline.toml BENCH --corner CORNER``. benches/frontend.sp is a check
 of its own and is not declared in the configuration. It was run with ngspice behind the
-model header that ``signoff sim`` writes for the same corner.
+model header that ``signoff sim`` writes for the same corner. The deck turns device
+bypass off, because the configuration's bypass=1 adds false distortion. At tt the buffer's
+HD3 then reads -64 dBc instead of -89 dBc, and the amplifier's -56 dBc instead of -62 dBc
+at 45 mV in.
 
-====================================  =========  =========  =========  ========
-Figure                                tt         ss_cold    ff_hot     Run
-====================================  =========  =========  =========  ========
-Phase margin                          88.6°      88.6°      90.5°      cmloop
-Unity-gain frequency                  7.4 MHz    7.6 MHz    7.2 MHz    cmloop
-Phase margin with RSTN low            86.9°      87.9°      86.4°      cmloop
-Loop gain at DC                       39.1 dB    35.0 dB    39.8 dB    cmloop
-VG                                    1.296 V    1.397 V    1.175 V    cmloop
-VDD less VG                           0.504 V    0.303 V    0.725 V    cmloop
-Replica output less Vm                -1.6 mV    -5.4 mV    2.2 mV     cmloop
-Bias block supply current             133 µA     99 µA      168 µA     cmloop
-NBT current                           1.02 µA    0.98 µA    1.06 µA    cmloop
-Settling after the supply ramp        279 ns     313 ns     264 ns     startup
-Buffer output at DC                   0.649 V    0.649 V    0.652 V    frontend
-Follower current                      0.80 mA    0.76 mA    0.83 mA    frontend
-Buffer gain from the source           0.918      0.934      0.888      frontend
-Buffer high-pass corner               781 kHz    651 kHz    966 kHz    frontend
-Track time constant, 500 fF           0.165 ns   0.214 ns   0.137 ns   frontend
-Buffer HD3, 100 mV peak differential  -89 dBc    -92 dBc    -89 dBc    frontend
-Amplifier current                     1.10 mA    0.97 mA    1.24 mA    frontend
-Amplifier output at DC                1.50 V     1.41 V     1.60 V     frontend
-Amplifier gain, INP to OUTP           2.44       2.73       2.28       frontend
-Amplifier -3 dB, 1 pF load            675 MHz    544 MHz    866 MHz    frontend
-Amplifier -3 dB with 700 Ω source     501 MHz    418 MHz    613 MHz    frontend
-Amplifier output, 45 mV in per side   ±108 mV    ±121 mV    ±101 mV    frontend
-Amplifier HD3, 45 mV in per side      -54.9 dBc  -52.7 dBc  -56.0 dBc  frontend
-Amplifier HD3, 62 mV in per side      -49.4 dBc  -47.3 dBc  -50.6 dBc  frontend
-Amplifier output, 124 mV in per side  ±289 mV    ±321 mV    ±272 mV    frontend
-Amplifier HD3, 124 mV in per side     -38.2 dBc  -36.8 dBc  -39.4 dBc  frontend
-====================================  =========  =========  =========  ========
+======================================  =========  =========  =========  ========
+Figure                                  tt         ss_cold    ff_hot     Run
+======================================  =========  =========  =========  ========
+Phase margin                            88.6°      88.6°      90.5°      cmloop
+Unity-gain frequency                    7.4 MHz    7.6 MHz    7.2 MHz    cmloop
+Phase margin with RSTN low              86.9°      87.9°      86.4°      cmloop
+Loop gain at DC                         39.1 dB    35.0 dB    39.8 dB    cmloop
+VG                                      1.296 V    1.397 V    1.175 V    cmloop
+VDD less VG                             0.504 V    0.303 V    0.725 V    cmloop
+Replica output less Vm                  -1.6 mV    -5.4 mV    2.2 mV     cmloop
+Bias block supply current               189 µA     152 µA     226 µA     cmloop
+NBT current                             16.4 µA    15.7 µA    17.0 µA    cmloop
+Settling after the supply ramp          309 ns     297 ns     334 ns     startup
+Buffer output at DC                     0.649 V    0.649 V    0.652 V    frontend
+Follower current                        0.80 mA    0.76 mA    0.83 mA    frontend
+Buffer gain from the source             0.918      0.934      0.888      frontend
+Buffer high-pass corner                 781 kHz    651 kHz    966 kHz    frontend
+Track time constant, 500 fF             0.165 ns   0.214 ns   0.137 ns   frontend
+Buffer HD3, 100 mV peak differential    -89 dBc    -92 dBc    -89 dBc    frontend
+Amplifier current                       2.02 mA    1.82 mA    2.24 mA    frontend
+Amplifier power per side                3.63 mW    3.09 mW    4.26 mW    frontend
+Amplifier output at DC                  1.28 V     1.18 V     1.39 V     frontend
+Amplifier gain, INP to OUTP             2.42       2.76       2.30       frontend
+Amplifier -3 dB, 1 pF load              733 MHz    588 MHz    943 MHz    frontend
+Amplifier -3 dB with 700 Ω source       553 MHz    459 MHz    678 MHz    frontend
+Amplifier output, 45 mV in per side     ±108 mV    ±123 mV    ±103 mV    frontend
+Amplifier HD3, 45 mV in per side        -62.2 dBc  -60.5 dBc  -60.4 dBc  frontend
+Amplifier HD3, 62 mV in per side        -56.5 dBc  -54.7 dBc  -54.8 dBc  frontend
+Amplifier output, 124 mV in per side    ±293 mV    ±331 mV    ±277 mV    frontend
+Amplifier HD3, 124 mV in per side       -44.0 dBc  -42.0 dBc  -42.6 dBc  frontend
+Amplifier saturation margin, 124 mV in  0.65 V     0.53 V     0.76 V     frontend
+======================================  =========  =========  =========  ========
 
-The bias supply current leaves out the 10 µA that the host sinks through IREF. The 700 Ω
-source in the frontend check stands for the stage-3 switch, with 150 fF on the sum node.
+The bias supply current leaves out the 10 µA that the host sinks through IREF. The
+saturation margin is the least drain voltage less gate overdrive (VGS - VTH) during the
+124 mV tone. The 700 Ω source in the frontend check stands for the stage-3 switch, with
+150 fF on the sum node.

@@ -26,17 +26,22 @@ The trim is found from the output alone, with the input shorted:
 1. With all codes at zero, the held output of each path is averaged over 16 frames. Each
    path is read through 16 storage cells in turn, so this average includes the mean offset
    of its cells. The offsets are taken relative to the mean of all eight paths.
-2. In a second run beside the first, codes of +16 on the even paths and -16 on the odd
-   ones are applied and the offsets measured in the same way. The step is fitted to the change that this known
-   pattern made.
-3. The final codes are the untrimmed offsets divided by the fitted step, rounded.
+2. In the same run, the codes then move to +16 on the even paths and -16 on the odd ones.
+   Two frames later, each path's output is compared with the output of the same cell 16
+   frames earlier, at zero codes, so the cell offsets cancel and two frames are enough. The
+   step is fitted to the change that this known pattern made.
+3. The final codes are the untrimmed offsets divided by each path's own step, its change
+   over its calibration code, rounded. The gains and DACs of the paths differ by several
+   percent, so one common step would leave a path with a large offset a large residue.
+4. The result is checked with the input still shorted at the final codes, so that the
+   residue is seen apart from any shift of the path means that a signal causes. Four
+   frames are compared with the same cells at zero codes, and the change is added to the
+   untrimmed offsets.
 
-The calibration run does not depend on the first one, so both run side by side. A trim that
-first applied codes computed from a nominal step and then corrected the step would need
-one more run in sequence.
-
-The fit fails when its rms residual exceeds a fifth of the fitted change, or when the fitted
-step differs from the nominal one in sign or by more than a factor of 2. A path that needs
+A common step is fitted to all eight changes as a check. The fit fails when its rms
+residual exceeds a fifth of the fitted change, or when the fitted step differs from the
+nominal one in sign or by more than a factor of 2. A path's own step must agree with the
+common one in sign and within a factor of 1.5. A path that needs
 more than ±63 is clipped at the end of the range and reported.
 
 The offsets of the individual read inverters within a path repeat only every 128 samples.
@@ -50,37 +55,58 @@ The bench runs the procedure on the whole circuit as transistors, with the point
 Icarus, at code 1. It is a command bench that signoff runs once for each mismatch sample
 (three samples at tt). ngspice draws the mismatch device by device in netlist order, so
 every run of one netlist with one seed gets the same offsets. The bench splits each sample
-into five runs of one deck, which differ only in their ``.param`` lines (the input tone and
-the trim pins). It checks that before each run starts.
+into four runs of one deck, which differ only in their ``.param`` lines (the input tone, the
+trim pins and the time at which the pins change) and in their ``.control`` blocks (the run
+length and the pin checks). It checks that before each run starts.
 
-=======  ==========================  ===========  ==========================================
-Segment  Input                       Codes        Used for
-=======  ==========================  ===========  ==========================================
-1        shorted (both sides 0.9 V)  zero         untrimmed path offsets
-2        shorted                     ±16          fitted step
-3        21.875 MHz tone             zero         untrimmed Fs/8 spur, gain, model agreement
-4        21.875 MHz tone             final codes  Fs/8 spur and SNDR after trim
-5        46.875 MHz tone             final codes  SFDR after trim
-=======  ==========================  ===========  ==========================================
+=======  ==========================  ==================  =====================================
+Segment  Input                       Codes               Used for
+=======  ==========================  ==================  =====================================
+1        shorted (both sides 0.9 V)  zero, then ±16      untrimmed path offsets, path steps
+2        21.875 MHz tone             zero                untrimmed Fs/8 spur, gain, model
+                                                         agreement
+3        21.875 MHz tone             final codes         Fs/8 spur and SNDR after trim
+4        shorted, then 46.875 MHz    final codes         residue after trim (four frames),
+         tone                                            then SFDR after trim
+=======  ==========================  ==================  =====================================
 
-The tones are 100 mV peak differential through the 50 Ω source resistors of the harness,
-and start 20 ns into the run, after reset has been released. Each segment simulates 440 ns
-and takes 128 output samples, one per 2.5 ns slot, from two frames after VALID rises. The
-128 samples hold whole cycles of both tones (bins 7 and 15), so a tone averages out of each
-path's mean. Segments 1 and 2 run together, then segments 3 and 4, then segment 5. No
-sample runs more than two ngspice processes at once, because each holds about 1.8 GB and
-three samples run side by side. Each process runs on one thread, with the KLU solver that
-the harness selects and the device bypass of the configuration.
+The tones are 100 mV peak differential through the 50 Ω source resistors of the harness.
+They start 20 ns into the run, after reset has been released, and rise linearly over their
+first cycle, which cancels the first-order transient of the input and output coupling
+capacitors. Each segment simulates 425 ns and takes 128 output samples, one per 2.5 ns
+slot, from two frames after VALID rises. Segment 1 runs 505 ns. Segment 4 holds its input
+shorted for the first four frames of samples, starts its tone at 160 ns and takes its
+window from 205 ns, so it runs 525 ns. The 128 samples hold whole cycles of
+both tones (bins 7 and 15), so a tone averages out of each path's mean. In segment 1 the
+pins move to the calibration codes at 420 ns, just after the window at zero codes ends, and
+the calibration samples start at 460 ns.
+
+Segments 1 and 2 run together, then segments 3 and 4. Each process runs on one thread,
+with the KLU solver that the harness selects and the device bypass of the configuration, and
+holds about 1.8 GB. With three samples side by side a trim bench runs six ngspice processes
+at once.
+
+The residue takes four of the 16 cells of each path. Each sample of those frames is
+compared with the sample at the same instant of segment 1, which read the same cell at zero
+codes, so the cell offsets cancel. What remains is the spread of the read gain between
+cells times the code's change, about 0.1 to 0.2 mV for the largest codes.
 
 The nominal step is the 0.5 mV input-referred LSB multiplied by the design gain of 1.55 at
-tt, with a positive sign. It only bounds the fitted step, which must agree with it in sign
+tt, with a positive sign. It only bounds the common step, which must agree with it in sign
 and within a factor of 2.
 
-Two checks show that the runs of a sample drew the same mismatch. Segments 1 and 3 have equal
-codes, and no path offset may differ between them by more than a quarter of the rms untrimmed
-offset, or 1 mV where that is larger. Segments 4 and 5 are not compared, because their two tones move the path means differently, by up to 4 mV at tt. A tone moves a
-path's mean by up to about 0.7 mV through the even-order distortion of the path, while runs
-with independent draws differ by about 1.4 times the rms offset.
+Draw comparison
+---------------
+
+Runs of a sample with equal codes must show the same path offsets, apart from what a signal
+does to the path means. The bench compares four pairs: segments 1 and 2 (zero codes), the
+shorted residue and segment 3, the residue and segment 4, and segments 3 and 4 (final
+codes). For each pair it prints the shift of every path and
+whether the largest shift stays within the draw tolerance, a quarter of the rms untrimmed
+offset or 1 mV where that is larger. Independent draws differ by about 1.4 times the rms
+offset. A miss is counted in ``draw_misses`` rather than stopping the bench, because a tone
+that moves the path means also misses, and that is a fault of the circuit to be shown, not
+hidden.
 
 Running the bench
 -----------------
@@ -93,7 +119,7 @@ root:
    iverilog -g2012 -o build/delay_control.vvp rtl/delay_control.sv rtl/delay_control_cosim.sv
    signoff sim signoff/delayline.toml trim --corner tt -j 1
 
-With ``-j 1`` the samples run one after the other. Each sample runs up to two ngspice
+With ``-j 1`` the samples run one after the other. Each sample runs two ngspice
 processes at a time, and each of them holds about 1.8 GB, so allow for that when you choose
 ``-j``.
 
@@ -112,30 +138,36 @@ Results
 -------
 
 As it runs, the bench prints each segment as it starts and ends, the time at which VALID
-rose, the spectrum figures of every tone segment, both draw checks, the nominal and fitted
-steps, and one line for each path. The path line gives the untrimmed offset, the calibration
-code and the offset that it left, the final code, and the residual offset both predicted from the
-fitted step and measured in segment 4. Offsets are at the differential output, in mV. Any
-path at the end of its range is named. The last progress line gives the CPU time of the
-ngspice runs per simulated nanosecond.
+rose, the spectrum figures of every tone segment, the calibration change of each path, the
+nominal and common steps and each path's own step, the four draw comparisons, and one line
+for each path. The path line gives the untrimmed offset, the calibration code and the
+change that it made, the final code, and the residue predicted from its own step, measured
+shorted at the start of segment 4 and measured with the tone in segment 3. Offsets are at
+the differential output, in mV. Any path at the end of its range is named. The last
+progress line gives the CPU time of the ngspice runs per simulated nanosecond.
 
 The figures come last:
 
-======================  =======  ==================================================  ============
-Figure                  Segment  Meaning                                             Limit
-======================  =======  ==================================================  ============
-``spur_dbc``            4        largest Fs/8 spur after trim                        at most -50
-``untrimmed_spur_dbc``  3        largest Fs/8 spur before trim                       printed
-``sfdr_db``             5        SFDR after trim                                     at least 50
-``model_error_db``      1, 3     model Fs/8 spur less the transistors', before trim  within ±3
-``trimmed_sndr_db``     4        SNDR after trim, limited by the read cells          printed
-``paths_at_limit``      final    paths whose code is at -63 or +63                   printed
-======================  =======  ==================================================  ============
+======================  =======  ===================================================  ===========
+Figure                  Segment  Meaning                                              Limit
+======================  =======  ===================================================  ===========
+``spur_dbc``            3        largest Fs/8 spur after trim                         at most -50
+``untrimmed_spur_dbc``  2        largest Fs/8 spur before trim                        printed
+``sfdr_db``             4        SFDR after trim                                      at least 50
+``model_error_db``      1, 2     model Fs/8 spur less the transistors', before trim   within ±3
+``trimmed_sndr_db``     3        SNDR after trim under mismatch                       at least 30
+``paths_at_limit``      final    paths whose code is at -63 or +63                    printed
+``residue_rms_mv``      1, 4     rms path offset after trim, input shorted            printed
+``tone_shift_mv``       all      largest path shift between runs of equal codes       printed
+``draw_misses``         all      pairs whose shift exceeds the draw tolerance         0
+======================  =======  ===================================================  ===========
 
 All spurs are in dBc and come from the 128-point spectrum of the held samples, taking the
 largest of bins 16, 32, 48 and 64. The model spur is computed from the segment 1 path
-offsets and the segment 3 carrier amplitude. ``sfdr_db`` is a stretch row.
+offsets and the segment 2 carrier amplitude. ``sfdr_db`` is a stretch row. The limits of
+``trimmed_sndr_db`` and ``draw_misses`` are the project's own rows.
 
 The bench exits with an error, and prints no figures, when an ngspice run fails, a trim pin
-is not at the level of its code, VALID rises too late for 128 samples, the step fit fails,
-or the draw check fails. The log of the failing run is named in the message.
+is not at the level of its code early in the run or at its end, VALID rises too late for
+128 samples, the window at zero codes runs past the code change, or the step fit fails.
+The log of the failing run is named in the message.

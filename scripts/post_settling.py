@@ -5,15 +5,18 @@ import numpy as np
 from sugarcap.bench import corner_vdd, load, output_samples, report
 from sugarcap.paths import path_errors, path_phasors, worst_path
 
-FREQ = 48.4375e6
+FREQ = 35.9375e6
 
 # Every cell has been written once by about 396 ns, so later writes overwrite old samples
-WINDOW = (400e-9, 721e-9)
+WINDOW = (400e-9, 561e-9)
+SAMPLES = 64
 
 vdd = corner_vdd()
 data = load("settling.txt")
 times, values, paths = output_samples(data, vdd, *WINDOW)
-times, values, paths = times[:128], values[:128], paths[:128]
+if times.size < SAMPLES:
+    raise SystemExit(f"settling: the window holds {times.size} samples, {SAMPLES} needed")
+times, values, paths = times[:SAMPLES], values[:SAMPLES], paths[:SAMPLES]
 phasors = path_phasors(times, values, paths, FREQ)
 errors = path_errors(phasors)
 for path in range(8):

@@ -6,7 +6,7 @@ from sugarcap.bench import INPUT_AMPLITUDE, corner_vdd, load, output_samples, re
 from sugarcap.measure import sine_fit
 
 FREQ = 46.875e6
-STOP = 200e-9
+STOP = 172e-9
 
 vdd = corner_vdd()
 data = load("smoke.txt", extra=["v(vdd)", "i(vdd)"])

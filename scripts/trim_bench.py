@@ -50,6 +50,8 @@ class Segment:
     fund_bin: int = 0
     later: np.ndarray = None
     stop: float = trimbench.STOP
+    tone_on: float = trimbench.TONE_ON
+    window_from: float = None
 
 
 @dataclass
@@ -98,7 +100,7 @@ class Bench:
         folder.mkdir(parents=True, exist_ok=True)
         deck = trimbench.segment_deck(self.header, self.netlist, self.includes, self.harness,
                                       segment.amplitude, segment.freq, segment.codes,
-                                      segment.later, segment.stop)
+                                      segment.later, segment.stop, segment.tone_on)
 
         # Check that the decks differ in parameters alone
         trimbench.check_same_devices([*self.decks, deck])
@@ -167,17 +169,18 @@ class Bench:
             trimbench.check_pins({pin: measures[trimbench.pin_measure(pin, late)] for pin in pins},
                                  codes, self.vdd)
 
-        # Take 128 samples from two frames after VALID
+        # Take every sample from two frames after VALID, and 128 of them from the window
         data = load(f"segment{segment.number}/trim.txt", extra=["v(valid)"])
         valid = trimbench.valid_from(data["time"], data["v(valid)"], self.vdd / 2)
         instants, values, paths = output_samples(data, self.vdd, valid + SETTLE, segment.stop)
-        if instants.size < trimbench.SAMPLES:
+        first = 0 if segment.window_from is None else int(np.searchsorted(instants, segment.window_from))
+        if instants.size < first + trimbench.SAMPLES:
             raise trimbench.TrimBenchError(
-                f"{name}: VALID rose at {valid * 1e9:.1f} ns, which leaves {instants.size} samples "
-                f"before the end of the run, not {trimbench.SAMPLES}")
-        window = values[:trimbench.SAMPLES]
-        offsets = trimbench.window_offsets(window, paths[:trimbench.SAMPLES])
-        say(f"{name}: VALID at {valid * 1e9:.1f} ns, samples from {instants[0] * 1e9:.1f} ns, "
+                f"{name}: VALID rose at {valid * 1e9:.1f} ns, which leaves {instants.size - first} "
+                f"samples in the window before the end of the run, not {trimbench.SAMPLES}")
+        window = values[first:first + trimbench.SAMPLES]
+        offsets = trimbench.window_offsets(window, paths[first:first + trimbench.SAMPLES])
+        say(f"{name}: VALID at {valid * 1e9:.1f} ns, window from {instants[first] * 1e9:.1f} ns, "
             f"mean output {np.mean(window) * 1e3:+.2f} mV")
         if segment.later is not None and instants[trimbench.SAMPLES - 1] > trimbench.CODE_SWITCH + 5e-9:
             raise trimbench.TrimBenchError(
@@ -200,9 +203,9 @@ def millivolts(values):
 
 def compare(label, first, second, tolerance):
     """Print the path offset shift between two runs of equal codes; True where it stays in tolerance."""
-    shift = np.asarray(second.offsets) - np.asarray(first.offsets)
+    shift = np.asarray(second) - np.asarray(first)
     try:
-        largest = trimbench.compare_draws(first.offsets, second.offsets, tolerance)
+        largest = trimbench.compare_draws(first, second, tolerance)
         verdict = "within"
     except trimbench.TrimBenchError:
         largest = float(np.max(np.abs(shift)))
@@ -212,11 +215,26 @@ def compare(label, first, second, tolerance):
     return verdict == "within", largest
 
 
+def residue_offsets(shorted, late):
+    """Path offsets at the final codes, input shorted, from the first frames of the late segment.
+
+    Each of its samples is compared with the zero-code sample of the shorted run at the same
+    instant, which read the same cell, and the change is added to the untrimmed offsets.
+    """
+    count = trimbench.RESIDUE_SAMPLES
+    if shorted.instants.size < count or late.instants.size < count:
+        raise trimbench.TrimBenchError("too few samples for the residue frames")
+    if (np.max(np.abs(shorted.instants[:count] - late.instants[:count])) > 1e-12
+            or not np.array_equal(shorted.paths[:count], late.paths[:count])):
+        raise trimbench.TrimBenchError("the residue frames and the shorted run sample other instants")
+    change = trimbench.paired_change(shorted.values[:count], late.values[:count], late.paths[:count])
+    return shorted.offsets + change
+
+
 def main():
     bench = Bench()
     seed = os.environ.get("SIGNOFF_SEED", "")
-    say(f"sample {seed} at {os.environ.get('SIGNOFF_CORNER', '')}, {bench.vdd:g} V, "
-        f"{trimbench.STOP * 1e9:.0f} ns a segment")
+    say(f"sample {seed} at {os.environ.get('SIGNOFF_CORNER', '')}, {bench.vdd:g} V")
     zero = np.zeros(PATHS, dtype=int)
 
     # Measure the untrimmed offsets, then the step from a known code pattern in the same run,
@@ -234,42 +252,48 @@ def main():
     guess = trimbench.nominal_step(NOMINAL_GAIN * INPUT_AMPLITUDE, INPUT_AMPLITUDE)
     say(f"nominal step {guess * 1e3:+.3f} mV per code at a gain of {NOMINAL_GAIN}")
     result = trim(shorted.offsets, shorted.offsets + change, calibration, guess)
-    final, step, at_limit = result.codes, result.step, result.at_limit
-    say(f"fitted step {step * 1e3:+.3f} mV per code")
+    final, steps, at_limit = result.codes, result.steps, result.at_limit
+    say(f"fitted common step {result.step * 1e3:+.3f} mV per code, path steps (mV) "
+        f"{' '.join(f'{value * 1e3:+.3f}' for value in steps)}")
 
-    # Measure the trimmed tones and the residue with the input shorted
-    low, high, residue = bench.run(
+    # Measure the trimmed tones; the second one starts late, after four frames that read the
+    # residue with the input shorted
+    low, high = bench.run(
         Segment(3, "trimmed 21.875 MHz tone", INPUT_AMPLITUDE / 2, LOW_TONE, final, LOW_BIN),
-        Segment(4, "trimmed 46.875 MHz tone", INPUT_AMPLITUDE / 2, HIGH_TONE, final, HIGH_BIN),
-        Segment(5, "shorted input at the final codes", 0.0, LOW_TONE, final))
+        Segment(4, "shorted input at the final codes, then the trimmed 46.875 MHz tone",
+                INPUT_AMPLITUDE / 2, HIGH_TONE, final, HIGH_BIN, stop=trimbench.LATE_STOP,
+                tone_on=trimbench.LATE_TONE_ON, window_from=trimbench.LATE_WINDOW))
+    residue = residue_offsets(shorted, high)
     amplitude = trimbench.carrier_amplitude(untrimmed.figures)
     say(f"gain {amplitude / INPUT_AMPLITUDE:.3f}")
 
     # Compare runs of equal codes; a miss is a tone moving the path means or another draw
     tolerance = trimbench.draw_tolerance(shorted.offsets)
-    checks = [compare("shorted and untrimmed tone, zero codes", shorted, untrimmed, tolerance),
-              compare("shorted and 21.875 MHz tone, final codes", residue, low, tolerance),
-              compare("shorted and 46.875 MHz tone, final codes", residue, high, tolerance),
-              compare("21.875 and 46.875 MHz tones, final codes", low, high, tolerance)]
+    checks = [compare("shorted and untrimmed tone, zero codes", shorted.offsets, untrimmed.offsets,
+                      tolerance),
+              compare("shorted and 21.875 MHz tone, final codes", residue, low.offsets, tolerance),
+              compare("shorted and 46.875 MHz tone, final codes", residue, high.offsets, tolerance),
+              compare("21.875 and 46.875 MHz tones, final codes", low.offsets, high.offsets,
+                      tolerance)]
     misses = sum(not within for within, _ in checks)
     shift = max(largest for _, largest in checks)
 
     # Print each path
-    predicted = trimbench.predicted_residuals(shorted.offsets, final, step)
+    predicted = trimbench.predicted_residuals(shorted.offsets, final, steps)
     for path in range(PATHS):
         say(f"path {path}: offset {shorted.offsets[path] * 1e3:+.2f} mV, "
             f"code {calibration[path]:+d} moved it by {change[path] * 1e3:+.2f} mV, "
             f"code {final[path]:+d}, residue {predicted[path] * 1e3:+.2f} mV predicted, "
-            f"{residue.offsets[path] * 1e3:+.2f} mV shorted, {low.offsets[path] * 1e3:+.2f} mV "
+            f"{residue[path] * 1e3:+.2f} mV shorted, {low.offsets[path] * 1e3:+.2f} mV "
             f"with the 21.875 MHz tone")
     for path in at_limit:
-        needed = -shorted.offsets[path] / step
+        needed = -shorted.offsets[path] / steps[path]
         say(f"path {path} needs code {needed:+.1f}, so it is clipped at {final[path]:+d}")
     ends = [str(path) for path in range(PATHS) if abs(final[path]) == CODE_LIMIT]
     if ends:
         say(f"at the end of the trim range: path {', '.join(ends)}")
     say(f"offsets before trim (mV): {millivolts(shorted.offsets)}")
-    say(f"offsets after trim, shorted (mV): {millivolts(residue.offsets)}")
+    say(f"offsets after trim, shorted (mV): {millivolts(residue)}")
     say(f"trimmed 21.875 MHz tone: SNDR {low.figures['sndr_db']:.1f} dB under mismatch")
 
     # Compare the model with the transistors before trim
@@ -277,8 +301,8 @@ def main():
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     seconds = cpu.ru_utime + cpu.ru_stime
-    simulated = (4 * trimbench.STOP + trimbench.CAL_STOP) * 1e9
-    say(f"ngspice used {seconds:.0f} CPU s for 5 segments, {seconds / simulated:.2f} CPU s per "
+    simulated = (trimbench.CAL_STOP + 2 * trimbench.STOP + trimbench.LATE_STOP) * 1e9
+    say(f"ngspice used {seconds:.0f} CPU s for 4 segments, {seconds / simulated:.2f} CPU s per "
         f"simulated ns")
 
     report("spur_dbc", low.figures["fs8_spur_dbc"])
@@ -287,7 +311,7 @@ def main():
     report("model_error_db", model_error)
     report("trimmed_sndr_db", low.figures["sndr_db"])
     report("paths_at_limit", trimbench.paths_at_limit(final))
-    report("residue_rms_mv", float(np.sqrt(np.mean(residue.offsets ** 2))) * 1e3)
+    report("residue_rms_mv", float(np.sqrt(np.mean(residue ** 2))) * 1e3)
     report("tone_shift_mv", shift * 1e3)
     report("draw_misses", misses)
 

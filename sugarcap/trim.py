@@ -15,7 +15,10 @@ class TrimError(ValueError):
 
 @dataclass
 class TrimResult:
-    """Final codes, with the offsets measured at zero codes and at the calibration codes."""
+    """Final codes, with the offsets measured at zero codes and at the calibration codes.
+
+    step is the fitted common step, steps the step of each path.
+    """
 
     codes: np.ndarray
     calibration_codes: np.ndarray
@@ -23,6 +26,7 @@ class TrimResult:
     offsets_after: np.ndarray
     step: float
     at_limit: list
+    steps: np.ndarray
 
 
 def _offsets(values, name):
@@ -56,10 +60,11 @@ def path_offsets(samples, first_path):
 def codes(offsets, step):
     """Trim codes round(-offset / step), clipped to +-63, and the paths that clipped.
 
-    step is the signed output change for one code.
+    step is the signed output change for one code, one for all paths or one for each.
     """
     offsets = _offsets(offsets, "offsets")
-    if not np.isfinite(step) or step == 0:
+    step = np.broadcast_to(np.asarray(step, dtype=float), offsets.shape)
+    if not np.all(np.isfinite(step)) or np.any(step == 0):
         raise TrimError(f"step must be finite and nonzero, got {step!r}")
     ideal = np.rint(-offsets / step).astype(int)
     at_limit = [int(path) for path in np.nonzero(np.abs(ideal) > CODE_LIMIT)[0]]
@@ -101,6 +106,30 @@ def refine_step(offsets_before, offsets_after, codes_applied, step_guess,
     return step
 
 
+def path_steps(offsets_before, offsets_after, codes_applied, step, max_ratio=1.5):
+    """Each path's own step, its offset change over its applied code.
+
+    The offsets are relative to their mean, which shifts every change by the mean of the
+    true changes; for a pattern of codes that sums to zero that is a small fraction of a
+    step. Every path needs a nonzero code, and each step must agree with the fitted common
+    step in sign and within max_ratio.
+    """
+    before = _offsets(offsets_before, "offsets before")
+    after = _offsets(offsets_after, "offsets after")
+    applied = _offsets(codes_applied, "applied codes")
+    if not np.isfinite(step) or step == 0:
+        raise TrimError(f"step must be finite and nonzero, got {step!r}")
+    if np.any(applied == 0):
+        raise TrimError("every path needs a nonzero calibration code for its own step")
+    steps = (after - before) / applied
+    ratio = steps / step
+    bad = [int(path) for path in np.nonzero((ratio < 1 / max_ratio) | (ratio > max_ratio))[0]]
+    if bad:
+        raise TrimError(f"the steps of path {bad} disagree with the common step {step:.4g}: "
+                        f"{steps[bad]}")
+    return steps
+
+
 def encode(code):
     """Bits [b0 .. b6] of a TRIMk[6:0] pin set, b6 the sign and b5 .. b0 the magnitude."""
     if isinstance(code, bool) or not isinstance(code, (int, np.integer)):
@@ -119,11 +148,13 @@ def calibration_codes(size=CALIBRATION):
 def trim(before, calibrated, calibration, step):
     """Final codes from the offsets at zero codes and at a known calibration pattern.
 
-    The step is fitted to the change that the pattern made, starting from the
-    nominal step, and the untrimmed offsets are divided by it.
+    A common step is fitted to the change that the pattern made, starting from the
+    nominal step, as a check. Each path's untrimmed offset is then divided by its own
+    step, because the paths' gains and trim DACs differ by several percent.
     """
     before = _offsets(before, "offsets with zero codes")
     after = _offsets(calibrated, "offsets with the calibration codes")
     refined = refine_step(before, after, calibration, step)
-    final, at_limit = codes(before, refined)
-    return TrimResult(final, np.asarray(calibration), before, after, refined, at_limit)
+    steps = path_steps(before, after, calibration, refined)
+    final, at_limit = codes(before, steps)
+    return TrimResult(final, np.asarray(calibration), before, after, refined, at_limit, steps)

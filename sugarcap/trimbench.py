@@ -11,7 +11,7 @@ from .model import fs8_spur_dbc
 from .trim import CODE_LIMIT, PATHS, encode, path_offsets
 
 SAMPLES = 128
-STOP = 440e-9
+STOP = 425e-9
 TONE_ON = 20e-9
 PIN_TIME = 100e-9
 
@@ -22,6 +22,13 @@ CODE_SWITCH = 420e-9
 CAL_FROM = CODE_SWITCH + 40e-9
 CAL_SAMPLES = 16
 CAL_STOP = 505e-9
+
+# The 46.875 MHz segment first holds its input shorted for four frames at the final codes,
+# which read four of each path's cells, then starts its tone. Its window follows the ramp.
+RESIDUE_SAMPLES = 32
+LATE_TONE_ON = 160e-9
+LATE_WINDOW = 205e-9
+LATE_STOP = 525e-9
 
 # Trim step referred to the differential input at tt
 INPUT_LSB = 0.5e-3
@@ -97,6 +104,28 @@ def same_cell_change(values, paths, start, count=CAL_SAMPLES):
     # Average each path's change over the frames
     change = values[later] - values[later - SAMPLES]
     means = np.array([change[paths[later] == path].mean() for path in range(PATHS)])
+    return means - means.mean()
+
+
+def paired_change(before, after, paths):
+    """Change of each path's output between two runs, sample by sample at equal instants.
+
+    Equal instants of two runs of one deck read the same storage cells, so the cell
+    offsets cancel. The change is taken relative to the mean of the eight paths.
+    """
+    before = np.asarray(before, dtype=float)
+    after = np.asarray(after, dtype=float)
+    paths = np.asarray(paths)
+    if before.ndim != 1 or before.shape != after.shape or before.shape != paths.shape:
+        raise TrimBenchError("need equal numbers of samples from both runs and their paths")
+    if before.size < PATHS or before.size % PATHS:
+        raise TrimBenchError(f"need whole frames of {PATHS} samples, got {before.size}")
+    if not (np.all(np.isfinite(before)) and np.all(np.isfinite(after))):
+        raise TrimBenchError("samples hold NaN or infinite values")
+    if not np.array_equal(paths, (paths[0] + np.arange(paths.size)) % PATHS):
+        raise TrimBenchError("the path numbers do not step by one slot at a time")
+    change = after - before
+    means = np.array([change[paths == path].mean() for path in range(PATHS)])
     return means - means.mean()
 
 
@@ -199,7 +228,10 @@ def model_error_db(offsets, figures):
 
 
 def predicted_residuals(offsets, codes, step):
-    """Path offsets left once the codes are applied, relative to their mean."""
+    """Path offsets left once the codes are applied, relative to their mean.
+
+    step is one signed step for all paths or one for each.
+    """
     offsets = np.asarray(offsets, dtype=float)
     codes = np.asarray(codes, dtype=float)
     if offsets.shape != (PATHS,) or codes.shape != (PATHS,):
@@ -233,7 +265,7 @@ def check_same_devices(decks):
 
 
 def segment_deck(header, netlist, includes, harness, amplitude, freq, codes, later=None,
-                 stop=STOP):
+                 stop=STOP, tone_on=TONE_ON):
     """Deck of one segment: the circuit at code 1 with the given input tone and trim codes.
 
     The codes move to later at CODE_SWITCH, where later is given.
@@ -250,7 +282,7 @@ def segment_deck(header, netlist, includes, harness, amplitude, freq, codes, lat
         *(f'.include "{path}"' for path in includes),
         "",
         "* input tone from after reset, rising over its first cycle; zero amplitude for a shorted input",
-        f".param amp={amplitude:.6g} fin={freq:.6g} ton={TONE_ON:.6g}",
+        f".param amp={amplitude:.6g} fin={freq:.6g} ton={tone_on:.6g}",
         "bsp vsp 0 v=0.9+amp*min(max((time-ton)*fin,0),1)*sin(2*pi*fin*(time-ton))",
         "bsn vsn 0 v=0.9-amp*min(max((time-ton)*fin,0),1)*sin(2*pi*fin*(time-ton))",
         "",

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from sugarcap.trim import (TrimError, calibration_codes, codes, encode, path_offsets,
-                           refine_step, trim)
+                           path_steps, refine_step, trim)
 
 OFFSETS = np.array([4.0, -3.0, 1.5, 0.0, -7.0, 2.5, 6.0, -4.0]) * 1e-3
 
@@ -119,6 +119,45 @@ def test_refine_step_fails_against_a_wrong_guess(guess):
         refine_step(OFFSETS, after - after.mean(), applied, guess)
 
 
+# Steps of the paths
+
+# Even and odd paths sum to the same step, so the mean change of the +-16 pattern is zero
+STEPS = np.array([0.82, 0.95, 0.90, 0.85, 0.88, 0.80, 0.86, 0.86]) * 1e-3
+
+
+def test_path_steps_recover_each_path():
+    pattern = calibration_codes()
+    after = OFFSETS + STEPS * pattern
+    steps = path_steps(OFFSETS - OFFSETS.mean(), after - after.mean(), pattern, 0.875e-3)
+    assert steps == pytest.approx(STEPS, rel=1e-9)
+
+
+def test_path_steps_follow_the_sign():
+    pattern = calibration_codes()
+    after = OFFSETS - STEPS * pattern
+    steps = path_steps(OFFSETS, after, pattern, -0.875e-3)
+    assert steps == pytest.approx(-STEPS, rel=1e-9)
+
+
+@pytest.mark.parametrize("path, factor", [(0, 1.8), (7, 0.6), (3, -1.0)])
+def test_path_steps_fail_on_a_path_far_from_the_common_step(path, factor):
+    pattern = calibration_codes()
+    steps = STEPS.copy()
+    steps[path] *= factor
+    with pytest.raises(TrimError, match=rf"path \[{path}\]"):
+        path_steps(OFFSETS, OFFSETS + steps * pattern, pattern, 0.875e-3)
+
+
+def test_path_steps_reject_garbled_input():
+    pattern = calibration_codes()
+    with pytest.raises(TrimError, match="nonzero"):
+        path_steps(OFFSETS, OFFSETS, np.r_[pattern[:7], 0], 1e-3)
+    with pytest.raises(TrimError):
+        path_steps(OFFSETS, np.full(8, np.nan), pattern, 1e-3)
+    with pytest.raises(TrimError):
+        path_steps(OFFSETS, OFFSETS + 1e-3 * pattern, pattern, 0.0)
+
+
 # Pin encoding
 
 @pytest.mark.parametrize(
@@ -201,6 +240,22 @@ def test_trim_with_a_positive_step_gives_opposite_codes():
     positive = run_trim(Plant(OFFSETS, step=1e-3), step=1e-3)
     assert list(positive.codes) == [-code for code in negative.codes]
     assert positive.at_limit == negative.at_limit == []
+
+
+def test_trim_uses_each_path_step():
+    pattern = calibration_codes()
+    offsets = 20e-3 * np.array([1, -1, 0.5, -0.8, 0.9, 0.3, -0.6, 0.7])
+    before = offsets - offsets.mean()
+    after = offsets + STEPS * pattern
+    result = trim(before, after - after.mean(), pattern, 0.8e-3)
+    assert result.steps == pytest.approx(STEPS, rel=1e-9)
+    residual = before + STEPS * result.codes
+    assert np.all(np.abs(residual) <= STEPS / 2 + 1e-15)
+
+    # A common step would leave more than half a step on the paths whose steps differ most
+    common = before + result.step * codes(before, result.step)[0]
+    assert np.max(np.abs(before + STEPS * codes(before, result.step)[0])) > np.max(np.abs(residual))
+    assert np.max(np.abs(common)) <= result.step / 2 + 1e-15
 
 
 def test_trim_fails_on_a_garbled_measurement():

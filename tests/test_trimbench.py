@@ -12,7 +12,7 @@ from sugarcap.trimbench import (
     CAL_STOP, CODE_SWITCH, SAMPLES, STOP, TrimBenchError, carrier_amplitude, check_pins,
     check_same_devices, compare_draws, draw_tolerance, log_errors, model_error_db, nominal_step, paths_at_limit,
     pin_measure, pin_parameters, predicted_residuals, read_measures, resolve_include,
-    same_cell_change, segment_deck, valid_from, window_offsets)
+    paired_change, same_cell_change, segment_deck, valid_from, window_offsets)
 from sugarcap.wave import read_wrdata
 
 OFFSETS = np.array([4.0, -3.0, 1.5, 0.0, -7.0, 2.5, 6.0, -4.0]) * 1e-3
@@ -220,6 +220,32 @@ def test_same_cell_change_rejects_garbled_samples():
         same_cell_change(garbled, paths, 8 * 17)
 
 
+# Residue against the same cells of another run
+
+@pytest.mark.parametrize("first_path", [0, 5])
+def test_paired_change_gives_the_code_change_per_path(first_path):
+    codes = np.array([-6, 19, -7, 22, -10, -9, -9, 0])
+    before, paths = calibrated_output(0.9e-3, [0] * 8, first_path=first_path, frames=4, switch=4)
+    after = before + 0.9e-3 * codes[paths] + 0.02
+    change = paired_change(before, after, paths)
+    assert change == pytest.approx(0.9e-3 * (codes - codes.mean()), abs=1e-12)
+    assert paired_change(after, before, paths) == pytest.approx(-change, abs=1e-12)
+
+
+@pytest.mark.parametrize(
+    "before, after, paths",
+    [
+        (np.zeros(32), np.zeros(31), np.arange(32) % 8),
+        (np.zeros(30), np.zeros(30), np.arange(30) % 8),
+        (np.zeros(32), np.full(32, np.nan), np.arange(32) % 8),
+        (np.zeros(32), np.zeros(32), (7 - np.arange(32)) % 8),
+    ],
+)
+def test_paired_change_rejects_garbled_samples(before, after, paths):
+    with pytest.raises(TrimBenchError):
+        paired_change(before, after, paths)
+
+
 # Equal draws
 
 def test_draw_tolerance_is_a_quarter_of_the_rms_offset_above_its_floor():
@@ -282,6 +308,15 @@ def test_predicted_residuals_vanish_for_exact_codes():
     assert predicted_residuals(offsets, codes, step) == pytest.approx(np.zeros(8), abs=1e-15)
     doubled = predicted_residuals(offsets, codes, -step)
     assert doubled == pytest.approx(2 * (offsets - offsets.mean()))
+
+
+def test_predicted_residuals_take_a_step_for_each_path():
+    steps = np.array([0.8, 0.9, 1.0, 1.1, 0.8, 0.9, 1.0, 1.1]) * 1e-3
+    codes = np.array([8, -6, 3, 0, -14, 5, 12, -8])
+    offsets = -steps * codes + 0.1
+    assert predicted_residuals(offsets, codes, steps) == pytest.approx(np.zeros(8), abs=1e-15)
+    with pytest.raises(ValueError):
+        predicted_residuals(offsets, codes, steps[:7])
 
 
 def test_paths_at_limit_counts_both_ends():
