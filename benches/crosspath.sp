@@ -19,6 +19,11 @@ Trim DAC cross-path bench
 + v(xclk.rst)=1.7 v(xclk.rsync)=0
 .nodeset v(vg)=1.3 v(nbt)=0.65 v(vcas)=0.82
 
+* Tighten the relative tolerance
+* The row asks for 50 uV on the write bus. At the default reltol of 1e-3 the same run read
+* 0.47 LSB of crosstalk and 1.6 mV of NBT ripple, at 1e-4 0.17 LSB and 0.35 mV.
+.options reltol=1e-4
+
 * supplies and host reference
 vdd vdd 0 {vdd}
 iref vdd iref 10u
