@@ -188,11 +188,14 @@ False operating point of the bench at ss_cold
    with .nodeset. KLU gave the same false point at ss_cold and is not used in this bench.
    The whole circuit has not shown it, but the latches should get a reset.
 
-Crosstalk still 0.4 to 0.5 LSB (open)
-   Path 0's written level still moves by 0.40 LSB at tt, 0.51 at ss_cold and 0.54 at ff_hot
-   when the other paths' codes change at every frame, against 0.1 LSB. The path is not yet
-   separated between NBT, the cascode gate and the shared input. The row stays in
-   signoff/pending.
+Crosstalk below the simulator's resolution
+   At the default reltol of 1e-3, path 0's written level moved by 0.40 LSB at tt, 0.51 at
+   ss_cold and 0.54 at ff_hot when the other paths' codes changed at every frame, against
+   0.1 LSB (50 µV). The same run at tt with reltol=1e-4 read 0.17 LSB and 0.35 mV of NBT
+   ripple instead of 0.47 LSB and 1.6 mV, so most of the first figures were the simulator's.
+   The bench now runs at reltol=1e-4. The row stays in signoff/pending at 0.17 LSB, and the
+   path from the other codes to path 0 is not yet separated between NBT, the cascode gate
+   and the shared input.
 
 Front end and bias
 ------------------
