@@ -141,6 +141,25 @@ Trim short of -50 dBc (open)
    2 and 3 in the README were computed from their finished segments with the bench's own
    functions.
 
+Paths that differ without mismatch (open)
+   Without mismatch the code-1 window of the delay bench at tt holds its interleaving
+   images at -44.8 and -42.1 dBc (bins 1 and 17) and an Fs/8 spur at -40.6 dBc, for an
+   SNDR of 34.1 dB, with the eight path gains within ±1.1 % and offsets within ±1.4 mV at
+   the output. Runs of the clock generator alone and probes of the whole circuit (with
+   xtrtol=7, whose edge timing is uncertain by tens of ps) found three asymmetries in the
+   clock generator: the sampling edges P0 to P7 fall up to 36 ps apart at ss_cold, because
+   q1 and q5 each drive four enable gates and the tokens of P0, P2 and P4 also drive the
+   CKA, CKB and CKL gates; the buffer enables give the paths write windows of 7.5 to 15 ns;
+   and the set flip-flop of the ring makes T7 rise up to 52 ps late at ss_cold. The sampler
+   bank itself matches within 3 ps. At the end of a slot the read bus still holds 3 to 7 %
+   (tt) and 4 to 13 % (ss_cold) of the previous path's value, from sum-node charge pushed
+   back when the stage-3 switch opens. Equal windows with dummy gates, and a ring of
+   identical flip-flops, each evened the clock edges in the clock generator alone, but in
+   the whole circuit the first moved the row edges of the pointer logic onto path 2's
+   sampling edge and the second lost the reset state that holds the sum nodes at Vm, so
+   neither is taken. The row lines also switch 0.12 to 0.19 ns before T3 and T7 fall. The
+   stage2_settling row stays in signoff/pending.
+
 Trim DAC
 --------
 

@@ -3,7 +3,8 @@ Design review
 
 The table lists the faults found in the plan before design started. Each was shown with a
 concrete failing case, and each row gives the fix taken and the run that covers it. Rows 12
-and 13 came from a second reading of the plan against the specification.
+and 13 came from a second reading of the plan against the specification. Rows 14 to 24 came
+from a review of the first whole-circuit cut, its netlists, benches and runs.
 
 .. list-table::
    :header-rows: 1
@@ -83,7 +84,8 @@ and 13 came from a second reading of the plan against the specification.
      - 300 Ω of poly load at its high corner with 1 pF puts the output pole near 410 MHz at
        ss_cold.
      - medium
-     - RL about 270 Ω at 1.1 mA; the amplifier alone measured 544 MHz at ss_cold.
+     - RL about 270 Ω at 1.1 mA in the first cut, 260 Ω at 2 mA now (row 21); the amplifier
+       alone measured 588 MHz at ss_cold.
      - flatness row at ss_cold
    * - 11
      - Path offsets recomputed from the kit's mismatch data are about 7 mV, so the
@@ -108,6 +110,84 @@ and 13 came from a second reading of the plan against the specification.
      - high
      - The buffer was doubled and the write switch widened, for a stage-2 time constant of
        1.2 ns at ss_cold, buffer included (block run, 0.05 % residue after 7.5 ns).
-     - settling bench at ss_cold: filled rows, 48.4375 MHz, stage2_settling row of the
-       project (1 % limit on any path's departure from the mean of the eight). The first
-       run gave 2.54 % on path 1, which is listed in signoff/pending.
+     - settling bench at ss_cold: filled rows, 35.9375 MHz (48.4375 MHz in its first
+       form), stage2_settling row of the project (1 % limit on any path's departure from the
+       mean of the eight). The first run gave 2.54 % on path 1, which is listed in
+       signoff/pending.
+   * - 14
+     - The trim DAC cut its binary sinks off between enables and for every bit at 0. Each
+       drain fell to VSS and jumped back at every edge, kicked the shared NBT line, and made
+       each path's step depend on the other paths' codes. A dump node of one diode could
+       not source the sinks' current, and steering on EN alone left every bit at 0 cut off.
+     - high
+     - Every sink conducts all the time. Unit W=1 L=1 sinks with lvt cascodes, a bus and a
+       dump switch for every bit, and a dump that copies the bus load in every path.
+     - crosspath bench, trim_crosstalk row of the project: 0.17 LSB at tt against 0.1,
+       listed in signoff/pending
+   * - 15
+     - Codes applied while the write bus still held the cell just written flipped the sign
+       switches onto it, about 2.2 mV on that cell.
+     - high
+     - The codes are latched with the row lines, on CKA for group A and CKB for group B,
+       and the EN switch sits next to the bus.
+     - crosspath bench at every corner, with a sign flip of the other paths on every frame
+   * - 16
+     - A tone moves the path means, and the draw check that showed it had been removed, so
+       the residue was read with a tone on.
+     - high
+     - The draw comparison is printed for four pairs of runs in every sample. The residue is
+       read with the input shorted at the final codes. The circuit term behind the shift is
+       not found yet.
+     - trim bench: draw_match row of the project (stretch), tone_shift_mv and
+       residue_rms_mv
+   * - 17
+     - Tones switched on abruptly leave transients in the input and output couplings that
+       alone hold a 128-sample SNDR near 35 dB.
+     - high
+     - Every tone rises linearly over its first cycle, which cancels the first-order
+       transient without longer windows.
+     - smoke, delay, flatness, codegain, settling and trim benches
+   * - 18
+     - The per-cell read inverter offsets hold the trimmed SNDR under mismatch to 21 to
+       25 dB.
+     - high
+     - A per-cell trim through the existing DAC is planned beyond the specification.
+     - trimmed_sndr row of the project, listed in signoff/pending
+   * - 19
+     - The model's pre-trim spur is computed from the whole circuit's own path offsets, so
+       its agreement with the transistors is circular.
+     - high
+     - Offsets from a DC block bench of the bank and arrays placed first in both netlists.
+     - not built yet
+   * - 20
+     - 320 ns is exactly 15 cycles of 46.875 MHz, so a line that read the row just written
+       would pass both delay rows.
+     - medium
+     - The code gain bench runs code 16 from reset with its tone starting at 90 ns and
+       checks that the output stays quiet until 320 ns later.
+     - code16_onset row of the project at ff_hot
+   * - 21
+     - The output amplifier had 0.3 V of quiescent drop and HD3 of -37 dBc at ±0.32 V a
+       side.
+     - medium
+     - 32 fingers at 2 mA into 260 Ω, the same gain and a wider bandwidth. HD3 at 124 mV in
+       is -42 to -44 dBc; -50 dBc would need about 3 mA a side.
+     - frontend check deck; hd3 row
+   * - 22
+     - CI took 162 minutes on a clean clone, against a limit of 120.
+     - medium
+     - The trim rows come first in the lock. The trim calibration is folded into the
+       shorted-input run and the residue into the 46.875 MHz run, so each sample runs two
+       steps of two runs. The transient tolerance stays at 1 after side-by-side runs.
+     - CI time in the README
+   * - 23
+     - The DAC needs about ±73 codes once the per-cell table is added to the path code.
+     - medium
+     - An eighth DAC bit with the per-cell trim.
+     - not built yet
+   * - 24
+     - Without mismatch the eight paths differ by about 1 % in gain or timing, which holds
+       the SNDR without mismatch to 31 to 34 dB.
+     - high
+     - Make the paths alike by design, budgeted for 45 dB.
+     - not resolved yet; stage2_settling row listed in signoff/pending

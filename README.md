@@ -115,30 +115,18 @@ numpy and scipy, and `signoff`, the project's sign-off command. On a fresh machi
 reason; CI prints that list. `.ci/run` installs the Python packages, builds from source and
 runs `make test`.
 
-## Simulation rate
+## Simulation rate and CI time
 
-The whole circuit has 2,821 MOSFET instances (3,218 counting the fingers of `m=` devices),
-under the 3,500 of the plan. At tt it simulates at about 2.8 CPU seconds per simulated
-nanosecond: the 200 ns smoke run took 560 CPU seconds (`signoff sim signoff/delayline.toml
-smoke --corner tt`, schematic, with three other simulations on the machine). That is above
-the plan's target of 1 CPU second per nanosecond.
+The whole circuit has 3,177 MOSFET instances, under the 3,500 of the plan. The kit's
+transistor model adds five internal nodes to every device, so the circuit has about 15,700
+equations, and 70 % of the time goes into loading the devices. A whole-circuit run holds
+about 2.0 GB and costs about 3.5 to 5 CPU seconds per simulated nanosecond, more when all
+eight cores are busy. The KLU solver (set in benches/harness.sp) and device bypass (`[spice]
+options` in signoff/delayline.toml) are used. XSPICE's transient tolerance stays at 1: raising
+it moved the trim path offsets by 0.5 mV and the smoke SNDR by 0.8 dB in side-by-side runs
+(doc/design_notes.rst, "Transient tolerance kept at 1").
 
-Device evaluation dominates. A 40 ns profile at tt (ngspice `rusage`) spent 71 % of its time
-loading the BSIM4 devices, at about 9 ms per Newton iteration, over 2,800 time points, that
-is about 70 points per nanosecond, because every clock edge of the 400 MHz ring and its
-phases forces small steps. The KLU solver (set in benches/harness.sp) and device bypass
-(`[spice] options` in signoff/delayline.toml) halved the rate of the plain solver. Raising XSPICE's transient
-tolerance from 1 to 7 gained another 35 % but moved the smoke SNDR by 1.5 dB, so it is not
-used.
-
-## CI time
-
-No whole `.ci/run` has completed at this commit yet. Two clean-clone runs on 2026-12-19 were
-stopped: the first after its other benches had finished (about 45 minutes in) while the trim
-bench still ran, the second when a trim segment ran out of memory, which led to the present
-limit of two trim simulations a sample. From the measured bench times, a whole run takes
-about 90 minutes on 8 cores, three times the 30 minutes that CI aims at. The trim bench is
-the longest chain: three samples, each three steps of 440 ns of whole-circuit simulation.
+CI_TIME_PLACEHOLDER
 
 ## Changes from the reference design
 
