@@ -25,7 +25,7 @@ smoke: rtl
 	signoff sim $(CONFIG) smoke --corner tt
 
 # Every configuration in signoff/, the locked limits files aside. Seven runs at once, three
-# of them trim samples with two simulations each, stay within 24 GB at about 1.8 GB a run.
+# of them trim samples with two simulations each, stay within 24 GB at about 2 GB a run.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 signoff: rtl

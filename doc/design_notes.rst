@@ -125,7 +125,9 @@ Out of memory in CI
    Each whole-circuit ngspice process holds about 1.8 GB. The first CI run with the trim
    bench at three simulations a sample reached 13 processes at once, and the kernel killed
    one trim segment for want of memory. Each sample now runs at most two segments at once,
-   and CI runs signoff with seven runs at a time, for at most eleven processes in 24 GB.
+   and CI runs signoff with seven runs at a time, for at most ten processes in 24 GB. With
+   the steering trim DAC a process holds about 2.0 GB. Twelve at once (ten of CI and two
+   more) left no memory free, so nothing else may run beside CI.
 
 Trim short of -50 dBc (open)
    The trim bench at tt (three samples) took the Fs/8 spur from -24.2, -28.7 and -24.0 dBc

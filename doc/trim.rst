@@ -83,7 +83,7 @@ the calibration samples start at 460 ns.
 
 Segments 1 and 2 run together, then segments 3 and 4. Each process runs on one thread,
 with the KLU solver that the harness selects and the device bypass of the configuration, and
-holds about 1.8 GB. With three samples side by side a trim bench runs six ngspice processes
+holds about 2 GB. With three samples side by side a trim bench runs six ngspice processes
 at once.
 
 The residue takes four of the 16 cells of each path. Each sample of those frames is
@@ -120,7 +120,7 @@ root:
    signoff sim signoff/delayline.toml trim --corner tt -j 1
 
 With ``-j 1`` the samples run one after the other. Each sample runs two ngspice
-processes at a time, and each of them holds about 1.8 GB, so allow for that when you choose
+processes at a time, and each of them holds about 2 GB, so allow for that when you choose
 ``-j``.
 
 Each sample leaves its own folder under ``build/signoff/delayline.sim.trim/spec/trim/``,
