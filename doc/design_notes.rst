@@ -129,19 +129,27 @@ Out of memory in CI
    the steering trim DAC a process holds about 2.0 GB. Twelve at once (ten of CI and two
    more) left no memory free, so nothing else may run beside CI.
 
-Trim short of -50 dBc (open)
-   The trim bench at tt (three samples) took the Fs/8 spur from -24.2, -28.7 and -24.0 dBc
-   to -41.8, -37.9 and -39.7 dBc, short of the -50 dBc of the specification. The fitted
-   steps were 0.66 to 0.92 mV per code at the output. The residue is not yet split between
-   the step fitted at ±16 codes, the binary weights of the DAC and the per-cell read
-   offsets, which also hold the SNDR of the trimmed tone to 21 to 25 dB under mismatch. The
-   row stays in signoff/pending. In sample 1 the measured residues reached 3.1 mV against
-   0.36 mV predicted, and path 7, at code 0, moved by 3.4 mV, so the trim of one path
-   appears to disturb the others, for example through the shared NBT line. In the same runs, samples 2 and 3 stopped at the draw
-   check between segments 4 and 5, whose 21.875 and 46.875 MHz tones moved the path means
-   apart by 3.1 and 4.0 mV. Only segments 1 and 3 are compared now; the figures of samples
-   2 and 3 in the README were computed from their finished segments with the bench's own
-   functions.
+Trim short of -50 dBc, first attempt
+   The first trim bench at tt (three samples) took the Fs/8 spur from -24.2, -28.7 and
+   -24.0 dBc to -41.8, -37.9 and -39.7 dBc. Its DAC cut its sinks off, and in sample 1 path
+   7, at code 0, moved by 3.4 mV when the other paths got their codes. The same bench with
+   ramped tones and the calibration folded into the shorted run (a run of the first DAC
+   at tt, sample 1) showed the eight paths' steps 15 % apart, 0.82 to 0.95 mV per code, so a
+   common step left the paths with large codes far from zero. The old draw check stopped
+   samples 2 and 3, whose abrupt 21.875 and 46.875 MHz tones moved the path means apart by
+   3.1 and 4.0 mV.
+
+Trim short of -50 dBc, second attempt (open)
+   With the steering DAC, now held back, and a step for each path, the CI run of commit
+   c7e3e99 took the
+   spur from -26.9, -23.9 and -27.8 dBc to -42.1, -43.2 and -49.1 dBc. The path steps were
+   0.38 to 0.71 mV per code, up to 13 % apart within a sample. The residues predicted from
+   each path's own step are 0.02 to 0.29 mV, but those read with the input shorted at the
+   final codes reach 1.9 mV (sample 2, path 1, code +26), 0.46 to 0.90 mV rms. The tones
+   move the path means by at most 1.3 mV, within the draw tolerance in every pair. The
+   residue is larger than the steps and the draw explain, so the DAC's nonlinearity away from
+   the calibration codes and the cross-path effect of the codes (0.17 LSB in the cross-path
+   bench) are the next suspects. The row stays in signoff/pending.
 
 Paths that differ without mismatch (open)
    Without mismatch the code-1 window of the delay bench at tt holds its interleaving
@@ -165,9 +173,11 @@ Paths that differ without mismatch (open)
 Trim DAC
 --------
 
-The entries below come from the crosspath bench (benches/crosspath.sp) of the sampler bank
-with its bias, the input buffer and the clock generator, run with ``signoff sim
-signoff/delayline.toml crosspath --corner CORNER`` on the schematic.
+The steering DAC described here is held back from the circuit of this commit (see "Held
+back" below); it is in the project's history from commit 0d1e1af. The entries come from its
+crosspath bench, a block bench of the sampler bank with its bias, the input buffer and the
+clock generator, run with ``signoff sim signoff/delayline.toml crosspath --corner CORNER``
+on the schematic.
 
 Sinks that stopped
    The first DAC cut its binary sinks off between enables and for every bit at 0. Their
@@ -218,6 +228,50 @@ Crosstalk below the simulator's resolution
    path from the other codes to path 0 is not yet separated between NBT, the cascode gate
    and the shared input.
 
+Held back
+---------
+
+The steering DAC and a 2 mA output amplifier (32 fingers into 260 Ω, from the first cut's
+48 fingers at 1.1 mA into 270 Ω) were built and run in one clean-clone CI run of commit
+c7e3e99 on 2026-12-20. That run moved a binding row that the first cut meets: the gain
+change from code 1 to 16 at ff_hot was 0.60 dB against 0.5 dB, where the first cut gives
+0.20 dB with the same bench. The code-1 amplitude at 96.875 MHz fell from 154.4 to 146.6 mV,
+and in the code-16 window the samples of paths 2 and 5 stood 10 to 12 mV rms off the fitted
+tone, against about 1.5 mV in the first cut. The cause is not found, so both changes are
+held back and the circuit of this commit is the first cut's. The same run gave, for the
+held-back circuit:
+
+================================================  ==============================  ========
+Figure                                            Value                           Bench
+================================================  ==============================  ========
+Delay errors at codes 8 and 16, three corners     within ±0.04 ns                 delay
+Latency, tt, ss_cold, ff_hot                      1.43, 1.51, 1.40 ns             delay
+SNDR, tt, ss_cold, ff_hot                         39.5, 36.8, 37.1 dB             delay
+HD3, tt, ss_cold, ff_hot                          -47.5, -49.2, -49.0 dBc         delay
+Flatness, tt, ss_cold, ff_hot                     -2.95, -3.64, -2.89 dB          flatness
+Smoke SNDR and power, tt                          39.8 dB, 19.02 mW               smoke
+Gain change, code 1 to 16, ff_hot                 0.60 dB (limit ±0.5)            codegain
+Code-16 onset error, ff_hot                       0.17 ns                         codegain
+Bias settling, tt, ss_cold, ff_hot                336, 324, 342 ns                startup
+Spur after trim, samples 1 to 3                   -42.1, -43.2, -49.1 dBc         trim
+Spur before trim, samples 1 to 3                  -26.9, -23.9, -27.8 dBc         trim
+Model less transistors, samples 1 to 3            0.31, -0.36, 0.03 dB            trim
+SFDR after trim, samples 1 to 3                   37.7, 36.2, 34.6 dB             trim
+Trimmed SNDR under mismatch, samples 1 to 3       24.9, 25.1, 23.1 dB             trim
+Shorted residue after trim, samples 1 to 3        0.63, 0.90, 0.46 mV rms         trim
+Trim crosstalk, tt, reltol 1e-4                   0.17 LSB (limit 0.1)            crosspath
+================================================  ==============================  ========
+
+The amplifier alone (benches/frontend.sp behind the model header of each corner, bypass
+off) gave the same gain, a -3 dB frequency with the 700 Ω source of 553, 459 and 678 MHz at
+tt, ss_cold and ff_hot, and HD3 at 124 mV in per side of -44.0, -42.0 and -42.6 dBc, from
+-38.2, -36.8 and -39.4. HD3 below -50 dBc there would need about 3 mA a side: at a gm of
+12 mS, 124 mV in swings the drain current by about 70 % of its bias. Fingers of L=0.25 and
+0.35 gained 1 to 3 dB but cost bandwidth, and 10 to 30 Ω of source degeneration gained 1.5
+to 3 dB for 7 to 11 % of the gain. Device bypass adds false distortion to such a run: with
+the configuration's bypass=1 the buffer's HD3 read -64 dBc instead of -89 dBc, so the
+frontend deck turns it off.
+
 Front end and bias
 ------------------
 
@@ -252,74 +306,54 @@ Slow PMOS reference
    ff_hot.
 
 Amplifier current from its replica
-   The VGO diode sits at 0.97 V while the amplifier drains sit at 1.28 V, and DIBL at
-   L=0.15 gives each amplifier finger about 1.13 times the current of the diode. The diode
-   is fed 56 µA for 32 fingers, which gives 2.02 mA at tt. The 40 extra reference fingers
-   on pb bring NBF up about 15 ns later at tt and ff_hot.
+   The VGO diode sits at 0.83 V while the amplifier drains sit at 1.5 V, and DIBL at
+   L=0.15 gives the amplifier 1.4 times the current of its fingers' diode. The diode is fed
+   16 µA for 48 fingers, which gives 1.10 mA at tt.
 
 Output amplifier swing
-   Each side runs 32 fingers (W=1, L=0.15) at 2.0 mA into 260 Ω, a quiescent drop of
-   0.52 V. The first cut ran 48 fingers at 1.1 mA into 270 Ω, and its 0.3 V of drop let a
-   swing of ±0.3 V a side nearly cut it off, with HD3 of -37 to -39 dBc at 124 mV in. The
-   gain is unchanged, the -3 dB frequency with the 700 Ω source rises from 418 to 459 MHz
-   at ss_cold, and the extra power is 3.4 mW at tt. HD3 at 124 mV in per side (±0.28 to
-   ±0.33 V out) is now -42 to -44 dBc, and at the peaks of that tone the drain stays at
-   least 0.53 V above the gate overdrive (ss_cold).
-
-   HD3 below -50 dBc at 124 mV in is out of reach at this current. The gain and the -3 dB
-   frequency into 1 pF hold gm near 12 mS, and 124 mV in then swings the drain current by
-   about 70 % of its bias, where the transistor's own compression sets HD3. A DC sweep of
-   the transistor alone at gm = 12 mS puts -50 dBc at about 3 mA for L=0.15. In runs of the
-   amplifier alone with the frontend stimulus and loads, fingers of L=0.25 and 0.35 gained
-   1 to 3 dB at tt, but their gate capacitance took the -3 dB frequency with the 700 Ω
-   source to 453 and 414 MHz at tt. Source degeneration of 10 to 30 Ω gained 1.5 to 3 dB
-   only by giving up 7 to 11 % of the gain.
+   The amplifier's quiescent drop is only 1.1 mA × 270 Ω = 0.3 V, so a swing of ±0.3 V a
+   side nearly cuts it off and gives HD3 of -37 to -39 dBc. HD3 stays below -50 dBc up to
+   about ±0.14 V a side at every corner, which covers the nominal ±0.10 to ±0.12 V. This is
+   left as it is in the first cut, and the hd3 row of the whole circuit judges it.
 
 Front-end results
 -----------------
 
-All figures are from the schematic. cmloop and startup were run with
+All figures are from the schematic, before the trim reference moved to 16 µA. cmloop and startup were run with
 ``signoff sim signoff/delayline.toml BENCH --corner CORNER``. benches/frontend.sp is a check
 of its own and is not declared in the configuration. It was run with ngspice behind the
-model header that ``signoff sim`` writes for the same corner. The deck turns device
-bypass off, because the configuration's bypass=1 adds false distortion. At tt the buffer's
-HD3 then reads -64 dBc instead of -89 dBc, and the amplifier's -56 dBc instead of -62 dBc
-at 45 mV in.
+model header that ``signoff sim`` writes for the same corner.
 
-======================================  =========  =========  =========  ========
-Figure                                  tt         ss_cold    ff_hot     Run
-======================================  =========  =========  =========  ========
-Phase margin                            88.6°      88.6°      90.5°      cmloop
-Unity-gain frequency                    7.4 MHz    7.6 MHz    7.2 MHz    cmloop
-Phase margin with RSTN low              86.9°      87.9°      86.4°      cmloop
-Loop gain at DC                         39.1 dB    35.0 dB    39.8 dB    cmloop
-VG                                      1.296 V    1.397 V    1.175 V    cmloop
-VDD less VG                             0.504 V    0.303 V    0.725 V    cmloop
-Replica output less Vm                  -1.6 mV    -5.4 mV    2.2 mV     cmloop
-Bias block supply current               189 µA     152 µA     226 µA     cmloop
-NBT current                             16.4 µA    15.7 µA    17.0 µA    cmloop
-Settling after the supply ramp          309 ns     297 ns     334 ns     startup
-Buffer output at DC                     0.649 V    0.649 V    0.652 V    frontend
-Follower current                        0.80 mA    0.76 mA    0.83 mA    frontend
-Buffer gain from the source             0.918      0.934      0.888      frontend
-Buffer high-pass corner                 781 kHz    651 kHz    966 kHz    frontend
-Track time constant, 500 fF             0.165 ns   0.214 ns   0.137 ns   frontend
-Buffer HD3, 100 mV peak differential    -89 dBc    -92 dBc    -89 dBc    frontend
-Amplifier current                       2.02 mA    1.82 mA    2.24 mA    frontend
-Amplifier power per side                3.63 mW    3.09 mW    4.26 mW    frontend
-Amplifier output at DC                  1.28 V     1.18 V     1.39 V     frontend
-Amplifier gain, INP to OUTP             2.42       2.76       2.30       frontend
-Amplifier -3 dB, 1 pF load              733 MHz    588 MHz    943 MHz    frontend
-Amplifier -3 dB with 700 Ω source       553 MHz    459 MHz    678 MHz    frontend
-Amplifier output, 45 mV in per side     ±108 mV    ±123 mV    ±103 mV    frontend
-Amplifier HD3, 45 mV in per side        -62.2 dBc  -60.5 dBc  -60.4 dBc  frontend
-Amplifier HD3, 62 mV in per side        -56.5 dBc  -54.7 dBc  -54.8 dBc  frontend
-Amplifier output, 124 mV in per side    ±293 mV    ±331 mV    ±277 mV    frontend
-Amplifier HD3, 124 mV in per side       -44.0 dBc  -42.0 dBc  -42.6 dBc  frontend
-Amplifier saturation margin, 124 mV in  0.65 V     0.53 V     0.76 V     frontend
-======================================  =========  =========  =========  ========
+====================================  =========  =========  =========  ========
+Figure                                tt         ss_cold    ff_hot     Run
+====================================  =========  =========  =========  ========
+Phase margin                          88.6°      88.6°      90.5°      cmloop
+Unity-gain frequency                  7.4 MHz    7.6 MHz    7.2 MHz    cmloop
+Phase margin with RSTN low            86.9°      87.9°      86.4°      cmloop
+Loop gain at DC                       39.1 dB    35.0 dB    39.8 dB    cmloop
+VG                                    1.296 V    1.397 V    1.175 V    cmloop
+VDD less VG                           0.504 V    0.303 V    0.725 V    cmloop
+Replica output less Vm                -1.6 mV    -5.4 mV    2.2 mV     cmloop
+Bias block supply current             133 µA     99 µA      168 µA     cmloop
+NBT current                           1.02 µA    0.98 µA    1.06 µA    cmloop
+Settling after the supply ramp        279 ns     313 ns     264 ns     startup
+Buffer output at DC                   0.649 V    0.649 V    0.652 V    frontend
+Follower current                      0.80 mA    0.76 mA    0.83 mA    frontend
+Buffer gain from the source           0.918      0.934      0.888      frontend
+Buffer high-pass corner               781 kHz    651 kHz    966 kHz    frontend
+Track time constant, 500 fF           0.165 ns   0.214 ns   0.137 ns   frontend
+Buffer HD3, 100 mV peak differential  -89 dBc    -92 dBc    -89 dBc    frontend
+Amplifier current                     1.10 mA    0.97 mA    1.24 mA    frontend
+Amplifier output at DC                1.50 V     1.41 V     1.60 V     frontend
+Amplifier gain, INP to OUTP           2.44       2.73       2.28       frontend
+Amplifier -3 dB, 1 pF load            675 MHz    544 MHz    866 MHz    frontend
+Amplifier -3 dB with 700 Ω source     501 MHz    418 MHz    613 MHz    frontend
+Amplifier output, 45 mV in per side   ±108 mV    ±121 mV    ±101 mV    frontend
+Amplifier HD3, 45 mV in per side      -54.9 dBc  -52.7 dBc  -56.0 dBc  frontend
+Amplifier HD3, 62 mV in per side      -49.4 dBc  -47.3 dBc  -50.6 dBc  frontend
+Amplifier output, 124 mV in per side  ±289 mV    ±321 mV    ±272 mV    frontend
+Amplifier HD3, 124 mV in per side     -38.2 dBc  -36.8 dBc  -39.4 dBc  frontend
+====================================  =========  =========  =========  ========
 
-The bias supply current leaves out the 10 µA that the host sinks through IREF. The
-saturation margin is the least drain voltage less gate overdrive (VGS - VTH) during the
-124 mV tone. The 700 Ω source in the frontend check stands for the stage-3 switch, with
-150 fF on the sum node.
+The bias supply current leaves out the 10 µA that the host sinks through IREF. The 700 Ω
+source in the frontend check stands for the stage-3 switch, with 150 fF on the sum node.

@@ -84,8 +84,7 @@ from a review of the first whole-circuit cut, its netlists, benches and runs.
      - 300 Ω of poly load at its high corner with 1 pF puts the output pole near 410 MHz at
        ss_cold.
      - medium
-     - RL about 270 Ω at 1.1 mA in the first cut, 260 Ω at 2 mA now (row 21); the amplifier
-       alone measured 588 MHz at ss_cold.
+     - RL about 270 Ω at 1.1 mA; the amplifier alone measured 544 MHz at ss_cold.
      - flatness row at ss_cold
    * - 11
      - Path offsets recomputed from the kit's mismatch data are about 7 mV, so the
@@ -122,15 +121,16 @@ from a review of the first whole-circuit cut, its netlists, benches and runs.
      - high
      - Every sink conducts all the time. Unit W=1 L=1 sinks with lvt cascodes, a bus and a
        dump switch for every bit, and a dump that copies the bus load in every path.
-     - crosspath bench, trim_crosstalk row of the project: 0.17 LSB at tt against 0.1,
-       listed in signoff/pending
+     - built and run (crosspath bench, 0.17 LSB at tt against 0.1), then held back with
+       its bench because it moved the gain change from code 1 to 16 to 0.60 dB; see the
+       design notes, "Held back"
    * - 15
      - Codes applied while the write bus still held the cell just written flipped the sign
        switches onto it, about 2.2 mV on that cell.
      - high
      - The codes are latched with the row lines, on CKA for group A and CKB for group B,
        and the EN switch sits next to the bus.
-     - crosspath bench at every corner, with a sign flip of the other paths on every frame
+     - held back with the steering DAC (row 14)
    * - 16
      - A tone moves the path means, and the draw check that showed it had been removed, so
        the residue was read with a tone on.
@@ -170,9 +170,10 @@ from a review of the first whole-circuit cut, its netlists, benches and runs.
      - The output amplifier had 0.3 V of quiescent drop and HD3 of -37 dBc at ±0.32 V a
        side.
      - medium
-     - 32 fingers at 2 mA into 260 Ω, the same gain and a wider bandwidth. HD3 at 124 mV in
-       is -42 to -44 dBc; -50 dBc would need about 3 mA a side.
-     - frontend check deck; hd3 row
+     - 32 fingers at 2 mA into 260 Ω gave the same gain and a wider bandwidth, and HD3 at
+       124 mV in of -42 to -44 dBc; -50 dBc would need about 3 mA a side.
+     - held back with the steering DAC (row 14), because the CI run that showed the gain
+       change had both
    * - 22
      - CI took 162 minutes on a clean clone, against a limit of 120.
      - medium

@@ -27,47 +27,57 @@ turn onto an AC-coupled common-source amplifier that drives the 1 pF next stage.
 ## Results
 
 Every figure below is from the schematic, because no block is drawn yet. The schematics are
-simulated with junction areas and estimated wire loads. The Run column names the bench. The
-figures of the delay, smoke, flatness, codegain, cmloop, logic and flow benches come from
-`signoff run signoff/delayline.toml` in a clean clone on 2026-12-19, of a commit whose
-circuit differs from this one only in the trim DAC reference. That run was stopped in its
-trim bench. The other figures come from `signoff sim signoff/delayline.toml BENCH --corner
-CORNER` on this circuit. Limits are the specification's, except the last two rows, which are
-the project's own.
+simulated with junction areas and estimated wire loads. The circuit of this commit is the
+first cut's: a steering trim DAC and a 2 mA output amplifier were built and run in CI, but
+are held back because that run moved the gain change from code 1 to 16 to 0.60 dB at
+ff_hot (doc/design_notes.rst, "Held back", which also lists that run's figures). Limits are
+the specification's, except the rows marked as the project's own. The Run column names the
+run that made each figure:
+
+- A: `signoff sim` of commit 92c65c0 on 2026-12-20, this circuit and these benches (the trim
+  bench then ran five runs and a common step, sample 1 only)
+- B: `signoff sim` of this commit on 2026-12-20
+- C: the clean-clone `.ci/run` of commit c7e3e99 on 2026-12-20, for the blocks that it
+  shares with this commit (pointer logic and clock generator)
+- L: the clean-clone CI of the first landing on 2026-12-19, whose benches switched their
+  tones on abruptly
 
 | Row | Limit | tt | ss_cold | ff_hot | Status | Run |
 |---|---|---|---|---|---|---|
-| Delay at code 8, error (ns) | ±0.5 | 0.005 | −0.020 | 0.020 | met | delay |
-| Delay at code 16, error (ns) | ±0.5 | 0.003 | −0.016 | −0.007 | met | delay |
-| Latency, code-1 delay less 20 ns (ns) | ≤ 10 | 1.45 | 1.55 | 1.40 | met | delay |
-| SNDR of the delayed 46.875 MHz tone (dB) | ≥ 30 | 33.8 | 34.2 | 31.9 | met | delay |
-| SNDR, short run (dB) | ≥ 30 | 37.8 | | | met | smoke |
-| HD3 at 46.875 MHz (dBc) | ≤ −42 | −47.1 | −51.6 | −50.3 | met | delay |
-| Gain at 146.875 MHz relative to 21.875 MHz (dB) | ≥ −5 | −3.31 | −4.08 | −3.27 | met | flatness |
-| Gain change, code 1 to 16, 96.875 MHz (dB) | ±0.5 | | | 0.32 | met | codegain |
-| Same, stretch (dB) | ±0.2 | | | 0.32 | unmet, stretch | codegain |
-| Fs/8 spur after trim, 21.875 MHz, worst of 3 samples (dBc) | ≤ −50 | −37.9 | | | pending | trim (signoff sim) |
-| Fs/8 spur before trim, worst of 3 samples (dBc) | printed | −24.0 | | | printed | trim (signoff sim) |
-| Model less transistor Fs/8 spur before trim, 3 samples (dB) | ±3 | 0.25, −0.40, −0.05 | | | met | trim (signoff sim) |
-| SFDR at 46.875 MHz after trim, worst of 3 samples (dB) | ≥ 50, stretch | 27.3 | | | unmet, stretch | trim (signoff sim) |
+| Delay at code 8, error (ns) | ±0.5 | −0.004 | −0.020 | 0.020 | met | A, L, L |
+| Delay at code 16, error (ns) | ±0.5 | 0.000 | −0.016 | −0.007 | met | A, L, L |
+| Latency, code-1 delay less 20 ns (ns) | ≤ 10 | 1.45 | 1.55 | 1.40 | met | A, L, L |
+| SNDR of the delayed 46.875 MHz tone (dB) | ≥ 30 | 35.4 | 34.2 | 31.9 | met | A, L, L |
+| SNDR, short run (dB) | ≥ 30 | 35.7 | | | met | B |
+| HD3 at 46.875 MHz (dBc) | ≤ −42 | −46.6 | −51.6 | −50.3 | met | A, L, L |
+| Gain at 146.875 MHz relative to 21.875 MHz (dB) | ≥ −5 | −3.31 | −4.08 | −3.27 | met | L |
+| Gain change, code 1 to 16, 96.875 MHz (dB) | ±0.5 | | | 0.20 | met | A |
+| Same, stretch (dB) | ±0.2 | | | 0.199 | met, stretch | A |
+| Fs/8 spur after trim, 21.875 MHz (dBc) | ≤ −50 | −40.1 (sample 1) | | | pending | A |
+| Fs/8 spur before trim (dBc) | printed | −24.2 (sample 1) | | | printed | A |
+| Model less transistor Fs/8 spur before trim (dB) | ±3 | 0.26 (sample 1) | | | met | A |
+| SFDR at 46.875 MHz after trim (dB) | ≥ 50, stretch | 35.5 (sample 1) | | | unmet, stretch | A |
 | Input-referred noise, DC to 200 MHz, 85 °C (µV) | ≤ 500 | | | | pending: no bench yet | |
-| Supply power (mW) | ≤ 20 | 14.07 | | | met | smoke |
-| Common-mode loop phase margin (deg) | ≥ 45 | 88.6 | 88.6 | 90.5 | met | cmloop |
-| Bias settling after the supply ramp (ns) | ≤ 1000 | 260 | 350 | 248 | met | startup (signoff sim) |
-| Failed checks of the logic testbench | 0 | 0 | | | met | logic |
-| Unknown outputs after reset | 0 | 0 | | | met | logic |
-| Worst slack, slow corner, 5 % derate (ns) | ≥ 0 | 0.308 | | | met | flow |
-| Worst slack, fast corner, 5 % derate (ns) | ≥ 0 | 0.098 | | | met | flow |
-| Routing and DRC violations | 0 | 0 | | | met | flow |
-| Token count error after a reset release at any clock phase | ≤ 0.25 | 0.004 | 0.011 | 0.002 | met | resetsweep (signoff sim) |
-| Largest path error, filled rows, 48.4375 MHz (%) | ≤ 1 | | 2.54 | | pending | settling (signoff sim) |
+| Supply power (mW) | ≤ 20 | 14.04 | | | met | B |
+| Common-mode loop phase margin (deg) | ≥ 45 | 88.6 | 88.6 | 90.5 | met | B, L, L |
+| Bias settling after the supply ramp (ns) | ≤ 1000 | 260 | 350 | 248 | met | B, L, L |
+| Failed checks of the logic testbench | 0 | 0 | | | met | C |
+| Unknown outputs after reset | 0 | 0 | | | met | C |
+| Worst slack, slow corner, 5 % derate (ns) | ≥ 0 | 0.308 | | | met | C |
+| Worst slack, fast corner, 5 % derate (ns) | ≥ 0 | 0.098 | | | met | C |
+| Routing and DRC violations | 0 | 0 | | | met | C |
+| SNDR of the trimmed 21.875 MHz tone under mismatch (dB), project | ≥ 30 | 24.4 (sample 1) | | | pending | A |
+| Draw comparison misses, project, stretch | 0 | 0 (sample 1) | | | printed | A |
+| Code-16 output onset error (ns), project | ±5 | | | 0.18 | met | A |
+| Largest path error, filled rows, 35.9375 MHz (%), project | ≤ 1 | | SETTLING | | SETTLINGSTATUS | B |
+| Token count error after a reset release at any clock phase, project | ≤ 0.25 | 0.004 | 0.011 | 0.002 | met | C |
 
-The trim rows come from three fixed-seed mismatch samples at tt. Samples 2 and 3 stopped
-at a draw check that has since been removed (see doc/design_notes.rst); their figures were
-computed from their finished segments with the bench's own measurement functions. The trim takes the Fs/8
-spur from about −24 dBc to about −40 dBc, short of the −50 dBc limit. Under mismatch the
-SNDR of the trimmed 21.875 MHz tone is 21.4 to 25.0 dB: the per-cell read inverter offsets
-repeat every 128 samples, which the per-path trim cannot remove (design review, row 7).
+With the first DAC the trim of sample 1 took the Fs/8 spur from −24.2 to −40.1 dBc with a
+common step; the steps of the eight paths were 15 % apart, which is why the trim now divides
+each offset by its path's own step. A tone moved the path means by up to 1.7 mV against
+the shorted input, within the draw tolerance of 2.7 mV. The per-cell read inverter offsets
+repeat every 128 samples, which the per-path trim cannot remove, and hold the SNDR of the
+trimmed tone to about 24 dB under mismatch.
 
 The flow rows come from the pointer logic alone: 184 cells, 2,337 µm² of cells in a
 6,247 µm² die on sky130hd.
@@ -76,8 +86,8 @@ The flow rows come from the pointer logic alone: 184 cells, 2,337 µm² of cells
 
 ![Output spectrum at code 1](doc/img/spectrum_tt.png)
 
-The plots come from the delay bench at tt (`signoff sim signoff/delayline.toml delay --corner
-tt`, schematic) through `python3 -m scripts.plot_datasheet RUN_FOLDER doc/img`.
+The plots come from the first landing's delay bench at tt (schematic, tone switched on
+abruptly) through `python3 -m scripts.plot_datasheet RUN_FOLDER doc/img`.
 
 ## Ports
 
@@ -117,16 +127,44 @@ runs `make test`.
 
 ## Simulation rate and CI time
 
-The whole circuit has 3,177 MOSFET instances, under the 3,500 of the plan. The kit's
+The whole circuit has 2,821 MOSFET instances, under the 3,500 of the plan. The kit's
 transistor model adds five internal nodes to every device, so the circuit has about 15,700
 equations, and 70 % of the time goes into loading the devices. A whole-circuit run holds
-about 2.0 GB and costs about 3.5 to 5 CPU seconds per simulated nanosecond, more when all
-eight cores are busy. The KLU solver (set in benches/harness.sp) and device bypass (`[spice]
-options` in signoff/delayline.toml) are used. XSPICE's transient tolerance stays at 1: raising
-it moved the trim path offsets by 0.5 mV and the smoke SNDR by 0.8 dB in side-by-side runs
-(doc/design_notes.rst, "Transient tolerance kept at 1").
+about 1.8 GB (2.0 GB with the held-back DAC) and costs about 3.5 CPU seconds per simulated
+nanosecond alone on the machine, and 4 to 4.5 with every core busy. The KLU solver (set in
+benches/harness.sp) and device bypass (`[spice] options` in signoff/delayline.toml) are used.
+XSPICE's transient tolerance stays at 1: raising it moved the trim path offsets by 0.5 mV and
+the smoke SNDR by 0.8 dB in side-by-side runs (doc/design_notes.rst, "Transient tolerance
+kept at 1").
 
-CI_TIME_PLACEHOLDER
+No whole `.ci/run` was made of this commit. The clean-clone run of commit c7e3e99, with the
+held-back DAC and its cross-path bench at three corners at reltol 1e-4, took 119 minutes
+(7,166 s) on 8 cores, a minute short of the 120-minute limit of a landing, with two other simulations beside it for its first 11 minutes: 109 minutes in the
+spec group and 11 in the faults, whose stage-3 fault reran the smoke bench. It ended
+SIGNOFF FAIL on the gain change that the held-back circuit moved and on the pending row of
+stage2_settling, which that circuit met. This commit has a lighter circuit, no cross-path
+bench, and a circuit fault that reruns the reset sweep of the clock generator instead of the
+smoke bench, so it should take less; the 75-minute target is not met.
+
+| Bench | Runs | Simulated time a run (ns) | Seconds a run, c7e3e99 |
+|---|---|---|---|
+| trim | 3 samples of 4 runs | 505, 425, 425, 525 | 5,357 to 5,485 a sample; ngspice 7,802 to 7,929 CPU s a sample |
+| delay | 3 corners | 615 | 3,264 to 3,328 |
+| codegain | ff_hot | 562 | 2,627 |
+| settling | ss_cold | 562 | 2,656 |
+| flatness | 3 corners | 268 | 1,385 to 1,427 |
+| smoke | tt | 172 | 1,029 |
+| crosspath (held back) | 3 corners | 432, sampler bank block | 1,159 to 1,696 |
+| resetsweep | 3 corners | 430, clock generator | 153 to 197 |
+| flow | 1 | | 196 |
+| cmloop, startup, logic | 3, 3, 1 | | under 5 each |
+| faults (stage-3 swap on the smoke bench, early VALID) | 2 | 172 | 643 in all |
+
+The seconds are wall-clock seconds of each run with up to ten runs on the eight cores, and
+the trim bench also prints the CPU time of its ngspice runs. The trim bench is the longest
+chain: each sample runs two steps of two whole-circuit runs (505 and 425 ns, then 425 and
+525 ns), and the three samples take about half of the CPU time of a CI run. A later session
+on a machine of 2 cores would need about four times as long, far over the limit.
 
 ## Changes from the reference design
 
@@ -149,7 +187,7 @@ that it is a deliberate test bug.
 
 | Fault | Slip | Row it must fail | Seen in a copy |
 |---|---|---|---|
-| tests/faults/swapped_stage3_windows.patch | stage-3 windows of paths 1 and 2 wired to each other's switches | function_typical | smoke SNDR 8.4 dB at tt (`signoff sim`, schematic) |
+| tests/faults/two_tokens.patch | ring flip-flop 4 set in reset like the first stage, so two tokens circulate | reset_release | token error 1.007 at tt (`signoff sim` of a patched copy, schematic) |
 | tests/faults/early_valid.patch | VALID one frame early in the pointer logic | logic_bench | 138 failed checks (`bash scripts/logic_bench.sh`) |
 
 ## Documents
