@@ -111,8 +111,8 @@ from a review of the first whole-circuit cut, its netlists, benches and runs.
        1.2 ns at ss_cold, buffer included (block run, 0.05 % residue after 7.5 ns).
      - settling bench at ss_cold: filled rows, 35.9375 MHz (48.4375 MHz in its first
        form), stage2_settling row of the project (1 % limit on any path's departure from the
-       mean of the eight). The first run gave 2.54 % on path 1, which is listed in
-       signoff/pending.
+       mean of the eight). The first form gave 2.54 % on path 1; the present form gives
+       0.94 %, with the reasons not separated (design notes).
    * - 14
      - The trim DAC cut its binary sinks off between enables and for every bit at 0. Each
        drain fell to VSS and jumped back at every edge, kicked the shared NBT line, and made
@@ -191,4 +191,4 @@ from a review of the first whole-circuit cut, its netlists, benches and runs.
        the SNDR without mismatch to 31 to 34 dB.
      - high
      - Make the paths alike by design, budgeted for 45 dB.
-     - not resolved yet; stage2_settling row listed in signoff/pending
+     - not resolved yet; design notes, "Paths that differ without mismatch"

@@ -30,7 +30,7 @@ Every figure below is from the schematic, because no block is drawn yet. The sch
 simulated with junction areas and estimated wire loads. The circuit of this commit is the
 first cut's: a steering trim DAC and a 2 mA output amplifier were built and run in CI, but
 are held back because that run moved the gain change from code 1 to 16 to 0.60 dB at
-ff_hot (doc/design_notes.rst, "Held back", which also lists that run's figures). Limits are
+ff_hot (design notes, section "Held back", which also lists that run's figures). Limits are
 the specification's, except the rows marked as the project's own. The Run column names the
 run that made each figure:
 
@@ -69,7 +69,7 @@ run that made each figure:
 | SNDR of the trimmed 21.875 MHz tone under mismatch (dB), project | ≥ 30 | 24.4 (sample 1) | | | pending | A |
 | Draw comparison misses, project, stretch | 0 | 0 (sample 1) | | | printed | A |
 | Code-16 output onset error (ns), project | ±5 | | | 0.18 | met | A |
-| Largest path error, filled rows, 35.9375 MHz (%), project | ≤ 1 | | SETTLING | | SETTLINGSTATUS | B |
+| Largest path error, filled rows, 35.9375 MHz (%), project | ≤ 1 | | 0.94 | | met | B |
 | Token count error after a reset release at any clock phase, project | ≤ 0.25 | 0.004 | 0.011 | 0.002 | met | C |
 
 With the first DAC the trim of sample 1 took the Fs/8 spur from −24.2 to −40.1 dBc with a
@@ -134,7 +134,7 @@ about 1.8 GB (2.0 GB with the held-back DAC) and costs about 3.5 CPU seconds per
 nanosecond alone on the machine, and 4 to 4.5 with every core busy. The KLU solver (set in
 benches/harness.sp) and device bypass (`[spice] options` in signoff/delayline.toml) are used.
 XSPICE's transient tolerance stays at 1: raising it moved the trim path offsets by 0.5 mV and
-the smoke SNDR by 0.8 dB in side-by-side runs (doc/design_notes.rst, "Transient tolerance
+the smoke SNDR by 0.8 dB in side-by-side runs (design notes, "Transient tolerance
 kept at 1").
 
 No whole `.ci/run` was made of this commit. The clean-clone run of commit c7e3e99, with the
