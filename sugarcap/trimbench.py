@@ -93,18 +93,10 @@ def same_cell_change(values, paths, start, count=CAL_SAMPLES):
         raise TrimBenchError(
             f"samples {start} to {start + count - 1} and the 128 before them do not lie in "
             f"the {values.size} samples of the run")
-    if not np.all(np.isfinite(values[start - SAMPLES:start + count])):
-        raise TrimBenchError("samples hold NaN or infinite values")
     later = np.arange(start, start + count)
     if not np.array_equal(paths[later], paths[later - SAMPLES]):
         raise TrimBenchError("the samples 128 apart belong to different paths")
-    if not np.array_equal(paths[later], (paths[start] + np.arange(count)) % PATHS):
-        raise TrimBenchError("the path numbers do not step by one slot at a time")
-
-    # Average each path's change over the frames
-    change = values[later] - values[later - SAMPLES]
-    means = np.array([change[paths[later] == path].mean() for path in range(PATHS)])
-    return means - means.mean()
+    return paired_change(values[later - SAMPLES], values[later], paths[later])
 
 
 def paired_change(before, after, paths):
