@@ -9,7 +9,7 @@ rrst rstdrv RSTN 100 $ driver output resistance
 
 * Bias the blocks, reading the bias supply current through a 0 V source
 vbiasamp VDD biasvdd dc 0
-xbias biasvdd VSS IREF VG NBF VGO NBT bias
+xbias biasvdd VSS IREF VG NBF VGO NBT VCAS bias
 
 * Drive the input buffer from 50 Ohm per side into sampler loads
 xib inp inn bufp bufn VG NBF RSTN VDD VSS input_buffer

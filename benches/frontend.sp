@@ -8,7 +8,7 @@ vrst rstdrv 0 {vdd}
 rrst rstdrv RSTN 100 $ driver output resistance
 
 * Bias the blocks
-xbias VDD VSS IREF VG NBF VGO NBT bias
+xbias VDD VSS IREF VG NBF VGO NBT VCAS bias
 
 * Drive the input buffer from 50 Ohm per side into sampler loads
 vinp srcp 0 dc 0 ac 0.5 sin(0 50m 46.875meg)

@@ -9,7 +9,7 @@ vrst rstdrv 0 pwl(0 0 110n 0 110.1n {vdd})
 rrst rstdrv RSTN 100 $ driver output resistance
 
 * Bias the blocks
-xbias VDD VSS IREF VG NBF VGO NBT bias
+xbias VDD VSS IREF VG NBF VGO NBT VCAS bias
 
 * Drive the input buffer from 50 Ohm per side into sampler loads
 xib inp inn bufp bufn VG NBF RSTN VDD VSS input_buffer
@@ -25,8 +25,9 @@ xdn sumn VDD VSS sum_driver
 xclp outp VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 xcln outn VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 
-* Hang the gates of the eight paths' trim DAC mirrors on NBT
+* Hang the gates of the eight paths' trim DAC mirrors on NBT and their cascodes on VCAS
 xtl NBT VSS trim_load
+xcl VCAS VSS cascode_load
 
 .subckt trim_load nbt VSS
 xd0 VSS nbt VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -37,6 +38,16 @@ xd4 VSS nbt VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 m=8 ad=4.64 as=4.64 pd=32.5
 xd5 VSS nbt VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=1 m=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
 cw nbt VSS 200f $ estimated wire load across the bank
 .ends trim_load
+
+.subckt cascode_load vcas VSS
+xc0 VSS vcas VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.5 m=8 ad=0.145 as=0.145 pd=2 ps=2
+xc1 VSS vcas VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc2 VSS vcas VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc3 VSS vcas VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xc4 VSS vcas VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 m=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xc5 VSS vcas VSS VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 m=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+cw vcas VSS 200f $ estimated wire load across the bank
+.ends cascode_load
 
 * Model one tracking sampler and seven idle ones
 .subckt sampler_load in VDD VSS
@@ -59,7 +70,7 @@ cs out VSS 150f $ estimated sum node load, switch junctions and wiring
 
 .control
 set num_threads=1
-save v(VDD) v(VG) v(NBF) v(VGO) v(NBT) v(bufp) v(bufn) v(outp) v(outn)
+save v(VDD) v(VG) v(NBF) v(VGO) v(NBT) v(VCAS) v(bufp) v(bufn) v(outp) v(outn)
 tran 0.2n 1.2u
 
 * Find when the supply reaches 90 %
@@ -86,7 +97,7 @@ foreach pass 0 1 2
     set nodes = ( check_slow check_fast )
   end
   if $pass = 2
-    set nodes = ( vg nbf vgo nbt bufp bufn outp outn )
+    set nodes = ( vg nbf vgo nbt vcas bufp bufn outp outn )
   end
   let settle_end = 0
   foreach node $nodes

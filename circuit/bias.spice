@@ -1,5 +1,5 @@
 * Bias generator
-.subckt bias VDD VSS IREF VG NBF VGO NBT
+.subckt bias VDD VSS IREF VG NBF VGO NBT VCAS
 
 * Mirror the host reference
 xref IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 uA, same finger as the follower sinks
@@ -16,7 +16,16 @@ xvgo VGO VGO VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 
 
 * Set the trim DAC reference
 xnbtp NBT pb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=2 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 16 uA, charges the DAC gates within 0.2 us
-xnbt NBT NBT VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 m=30 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.53 uA a finger, the DAC LSB
+xnbt NBT NBT VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 m=24 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.67 uA a finger, about 0.64 uA in a cascoded DAC sink near 0.27 V
+
+* Set the trim DAC cascode gate
+* The cascode overlaps couple every steering edge onto VCAS and the sinks follow it, so the
+* line gets 7 pF of gate and enough current to recover within a frame.
+xcbs cbp NBT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 m=48 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 30 uA from 48 NBT fingers, charges 8 pF within 0.25 us
+xcbp cbp cbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 30 uA
+xcbm VCAS cbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 30 uA
+xcbd VCAS VCAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.5 l=2 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ near 0.82 V, so the sink drains sit near 0.27 V
+xcbc VSS VCAS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 7 pF of gate
 
 * Set the signal common mode
 xvmn vm vm VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit inverter, 52 uA

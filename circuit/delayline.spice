@@ -8,7 +8,7 @@
 + CKL
 
 * bias and front end
-xbias VDD VSS IREF VG NBF VGO NBT bias
+xbias VDD VSS IREF VG NBF VGO NBT VCAS bias
 xin INP INN FP FN VG NBF RSTN VDD VSS input_buffer
 
 * phases, stage-3 windows, enables and row clocks
@@ -24,6 +24,7 @@ xclk CLKP CLKN RSTN
 xsb VDD VSS FP FN
 + P0 P1 P2 P3 P4 P5 P6 P7 P0B P1B P2B P3B P4B P5B P6B P7B
 + EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7 EN0B EN1B EN2B EN3B EN4B EN5B EN6B EN7B
++ CKA CKAB CKB CKBB
 + TRIM0_0 TRIM0_1 TRIM0_2 TRIM0_3 TRIM0_4 TRIM0_5 TRIM0_6
 + TRIM1_0 TRIM1_1 TRIM1_2 TRIM1_3 TRIM1_4 TRIM1_5 TRIM1_6
 + TRIM2_0 TRIM2_1 TRIM2_2 TRIM2_3 TRIM2_4 TRIM2_5 TRIM2_6
@@ -32,7 +33,7 @@ xsb VDD VSS FP FN
 + TRIM5_0 TRIM5_1 TRIM5_2 TRIM5_3 TRIM5_4 TRIM5_5 TRIM5_6
 + TRIM6_0 TRIM6_1 TRIM6_2 TRIM6_3 TRIM6_4 TRIM6_5 TRIM6_6
 + TRIM7_0 TRIM7_1 TRIM7_2 TRIM7_3 TRIM7_4 TRIM7_5 TRIM7_6
-+ NBT WP0 WP1 WP2 WP3 WP4 WP5 WP6 WP7 WN0 WN1 WN2 WN3 WN4 WN5 WN6 WN7 sampler_bank
++ NBT VCAS WP0 WP1 WP2 WP3 WP4 WP5 WP6 WP7 WN0 WN1 WN2 WN3 WN4 WN5 WN6 WN7 sampler_bank
 
 * stage 2, row latches of group A (paths 0 to 3) and group B (paths 4 to 7)
 xrowa VDD VSS CKA CKAB

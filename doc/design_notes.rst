@@ -140,7 +140,7 @@ Trim short of -50 dBc, first attempt
    3.1 and 4.0 mV.
 
 Trim short of -50 dBc, second attempt (open)
-   With the steering DAC, now held back, and a step for each path, the CI run of commit
+   With the steering DAC and a step for each path, the CI run of commit
    c7e3e99 took the
    spur from -26.9, -23.9 and -27.8 dBc to -42.1, -43.2 and -49.1 dBc. The path steps were
    0.38 to 0.71 mV per code, up to 13 % apart within a sample. The residues predicted from
@@ -183,11 +183,9 @@ Paths that differ without mismatch (open)
 Trim DAC
 --------
 
-The steering DAC described here is held back from the circuit of this commit (see "Held
-back" below); it is in the project's history from commit 0d1e1af. The entries come from its
-crosspath bench, a block bench of the sampler bank with its bias, the input buffer and the
-clock generator, run with ``signoff sim signoff/delayline.toml crosspath --corner CORNER``
-on the schematic.
+The entries come from the crosspath bench, a block bench of the sampler bank with its bias,
+the input buffer and the clock generator, run with ``signoff sim signoff/delayline.toml
+crosspath --corner CORNER`` on the schematic.
 
 Sinks that stopped
    The first DAC cut its binary sinks off between enables and for every bit at 0. Their
@@ -242,14 +240,30 @@ Held back
 ---------
 
 The steering DAC and a 2 mA output amplifier (32 fingers into 260 Ω, from the first cut's
-48 fingers at 1.1 mA into 270 Ω) were built and run in one clean-clone CI run of commit
-c7e3e99 on 2026-12-20. That run moved a binding row that the first cut meets: the gain
-change from code 1 to 16 at ff_hot was 0.60 dB against 0.5 dB, where the first cut gives
-0.20 dB with the same bench. The code-1 amplitude at 96.875 MHz fell from 154.4 to 146.6 mV,
-and in the code-16 window the samples of paths 2 and 5 stood 10 to 12 mV rms off the fitted
-tone, against about 1.5 mV in the first cut. The cause is not found, so both changes are
-held back and the circuit of this commit is the first cut's. The same run gave, for the
-held-back circuit:
+48 fingers at 1.1 mA into 270 Ω) were first built together, and a clean-clone CI run of
+commit c7e3e99 with both moved the gain change from code 1 to 16 at ff_hot to 0.60 dB
+against 0.5 dB, where the first cut gives 0.20 dB. Three codegain runs at ff_hot side by
+side (``signoff sim signoff/delayline.toml codegain --corner ff_hot``, schematic) separated
+the two changes:
+
+==========================  ===============  ===========================================
+Circuit                     Gain change      Code-16 output samples off the fitted tone
+==========================  ===============  ===========================================
+First cut                   0.199 dB         1.8 mV rms
+Steering DAC alone          0.178 dB         1.6 mV rms
+2 mA amplifier alone        0.651 dB         7.1 mV rms, path means from -9.0 to +10.9 mV
+==========================  ===============  ===========================================
+
+The steering DAC is therefore in the circuit and the amplifier stays held back. The
+code-16 window reads cells written 100 to 170 ns after reset, and the sum node shows the
+same path pattern there in the first cut and with the 2 mA amplifier (path means from -4.8
+to +6.0 mV, against 0.4 mV rms in the code-1 window). That points at cells written before
+the bias has settled (324 to 342 ns in the startup bench), which was not probed further.
+The fitted tone at the output grows from code 1 to code 16 by 2.3 % in the first cut and by
+8.7 % with the 2 mA amplifier. The suspect is the amplifier's operating point, set through
+a 100 kΩ gate resistor from a VGO that now carries 56 µA, still moving in the code-16
+window; its gate and output were not probed. The CI run of c7e3e99, with both changes,
+gave:
 
 ================================================  ==============================  ========
 Figure                                            Value                           Bench
@@ -269,7 +283,7 @@ Model less transistors, samples 1 to 3            0.31, -0.36, 0.03 dB          
 SFDR after trim, samples 1 to 3                   37.7, 36.2, 34.6 dB             trim
 Trimmed SNDR under mismatch, samples 1 to 3       24.9, 25.1, 23.1 dB             trim
 Shorted residue after trim, samples 1 to 3        0.63, 0.90, 0.46 mV rms         trim
-Trim crosstalk, tt, reltol 1e-4                   0.17 LSB (limit 0.1)            crosspath
+Trim crosstalk, tt, ss_cold, ff_hot, reltol 1e-4  0.17, 0.096, 0.19 LSB (max 0.1) crosspath
 ================================================  ==============================  ========
 
 The amplifier alone (benches/frontend.sp behind the model header of each corner, bypass

@@ -121,16 +121,15 @@ from a review of the first whole-circuit cut, its netlists, benches and runs.
      - high
      - Every sink conducts all the time. Unit W=1 L=1 sinks with lvt cascodes, a bus and a
        dump switch for every bit, and a dump that copies the bus load in every path.
-     - built and run (crosspath bench, 0.17 LSB at tt against 0.1), then held back with
-       its bench because it moved the gain change from code 1 to 16 to 0.60 dB; see the
-       design notes, "Held back"
+     - crosspath bench, trim_crosstalk and trim_monotonic rows of the project; 0.17 LSB at
+       tt against 0.1, listed in signoff/pending
    * - 15
      - Codes applied while the write bus still held the cell just written flipped the sign
        switches onto it, about 2.2 mV on that cell.
      - high
      - The codes are latched with the row lines, on CKA for group A and CKB for group B,
        and the EN switch sits next to the bus.
-     - held back with the steering DAC (row 14)
+     - crosspath bench (codes changed at every frame)
    * - 16
      - A tone moves the path means, and the draw check that showed it had been removed, so
        the residue was read with a tone on.
@@ -172,8 +171,8 @@ from a review of the first whole-circuit cut, its netlists, benches and runs.
      - medium
      - 32 fingers at 2 mA into 260 Ω gave the same gain and a wider bandwidth, and HD3 at
        124 mV in of -42 to -44 dBc; -50 dBc would need about 3 mA a side.
-     - held back with the steering DAC (row 14), because the CI run that showed the gain
-       change had both
+     - held back: alone it moved the gain change from code 1 to 16 at ff_hot to 0.65 dB
+       (codegain bench); see the design notes, "Held back"
    * - 22
      - CI took 162 minutes on a clean clone, against a limit of 120.
      - medium
