@@ -3,7 +3,7 @@
 CONFIG := signoff/delayline.toml
 PYTHON ?= python3
 
-.PHONY: all rtl pytest sim smoke signoff test clean
+.PHONY: all rtl layout extract pytest sim smoke signoff test clean
 
 all: rtl
 
@@ -14,24 +14,50 @@ build/delay_control.vvp: rtl/delay_control.sv rtl/delay_control_cosim.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $^
 
+# Sampler bank GDS from the Magic script
+layout: build/layout/sampler_bank.gds
+
+build/layout/sampler_bank.gds: layout/sampler_bank.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $<
+
+# Extracted bank for the whole-circuit benches, fingers merged and small couplings grounded
+extract: build/extracted/sampler_bank_merged.spice
+
+build/extracted/sampler_bank.spice: build/layout/sampler_bank.gds circuit/sampler_bank.spice
+	signoff extract signoff/sampler_bank.toml sampler_bank
+
+build/extracted/sampler_bank_merged.spice: build/extracted/sampler_bank.spice scripts/merge_extraction.py
+	$(PYTHON) scripts/merge_extraction.py $< $@
+
 pytest:
 	$(PYTHON) -m pytest -q
 
 # Delay at tt: delay errors at codes 8 and 16, latency, SNDR and HD3
-sim: rtl
+sim: rtl extract
 	signoff sim $(CONFIG) delay --corner tt
 
-smoke: rtl
+smoke: rtl extract
 	signoff sim $(CONFIG) smoke --corner tt
 
-# Every configuration in signoff/, the locked limits files aside. Seven runs at once, three
-# of them trim samples with two simulations each, stay within 24 GB at about 2 GB a run.
+# Every configuration in signoff/, the locked limits files aside. The whole circuit takes
+# seven runs at once, three of them trim samples with two simulations each, which stay within
+# 24 GB at about 2 GB a run. The drawn blocks' own configurations are light, so they run
+# beside it on one slot each and print their logs at the end.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BLOCK_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
 
-signoff: rtl
-	@status=0; for config in $(CONFIGS); do \
+signoff: rtl extract
+	@mkdir -p build; status=0; pids=""; \
+	for config in $(BLOCK_CONFIGS); do \
+	  signoff run -j 1 $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & \
+	  pids="$$pids $$!"; \
+	done; \
+	echo "signoff run $(CONFIG)"; \
+	signoff run -j 7 $(CONFIG) || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(BLOCK_CONFIGS); do \
 	  echo "signoff run $$config"; \
-	  signoff run -j 7 $$config || status=1; \
+	  cat build/$$(basename $$config .toml).signoff.log; \
 	done; exit $$status
 
 test: pytest signoff

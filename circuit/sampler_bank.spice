@@ -103,10 +103,6 @@ xdp dump dump dh VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.
 xdn dump dump dl VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xdl dl VDD VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* wire estimates
-cwc1 cp VSS 5f
-cwc2 cn VSS 5f
-
 .ends sampler_path
 
 .subckt sampler_bank VDD VSS INP INN
@@ -131,15 +127,5 @@ xpath4 INP INN P4 P4B EN4 EN4B CKB CKBB TRIM4_0 TRIM4_1 TRIM4_2 TRIM4_3 TRIM4_4 
 xpath5 INP INN P5 P5B EN5 EN5B CKB CKBB TRIM5_0 TRIM5_1 TRIM5_2 TRIM5_3 TRIM5_4 TRIM5_5 TRIM5_6 NBT VCAS WP5 WN5 VDD VSS sampler_path
 xpath6 INP INN P6 P6B EN6 EN6B CKB CKBB TRIM6_0 TRIM6_1 TRIM6_2 TRIM6_3 TRIM6_4 TRIM6_5 TRIM6_6 NBT VCAS WP6 WN6 VDD VSS sampler_path
 xpath7 INP INN P7 P7B EN7 EN7B CKB CKBB TRIM7_0 TRIM7_1 TRIM7_2 TRIM7_3 TRIM7_4 TRIM7_5 TRIM7_6 NBT VCAS WP7 WN7 VDD VSS sampler_path
-
-* input wire estimates, one long run per side across the eight paths
-cwip INP VSS 100f
-cwin INN VSS 100f
-
-* code latch clock wire estimates, 28 latches a group
-cwcka CKA VSS 40f
-cwckab CKAB VSS 40f
-cwckb CKB VSS 40f
-cwckbb CKBB VSS 40f
 
 .ends sampler_bank

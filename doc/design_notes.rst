@@ -296,6 +296,41 @@ to 3 dB for 7 to 11 % of the gain. Device bypass adds false distortion to such a
 the configuration's bypass=1 the buffer's HD3 read -64 dBc instead of -89 dBc, so the
 frontend deck turns it off.
 
+Sampler bank layout
+-------------------
+
+The bank is drawn by layout/sampler_bank.tcl (``make layout``) from the kit's Magic device
+generators. One unit path is drawn once and placed eight times in the order 0 4 2 6 7 3 5 1
+from the top, so that group A (paths 0 to 3) and group B (paths 4 to 7) share their
+centroid. Each path's hold capacitors sit in a row as dummy, P, N, dummy. Every device has
+its own guard ring, and the shared nets run on metal4 spines with their pins on the top
+edge. The first cut is loose, 407 by 772 µm (313,994 µm²), and DRC (KLayout deck and Magic's
+full rules) and LVS pass in ``signoff run signoff/sampler_bank.toml``. There are no dummy
+transistors, no dummy capacitor rows above and below the stack, and the P and N order is
+the same in every row.
+
+Gain up 0.7 dB with the bank extracted
+   The smoke run at tt gave 3.59 dB of gain on the schematic and 4.33 dB with Magic's
+   extraction of the bank (``signoff sim``). The same run with every wiring capacitor
+   removed from the extraction gave 3.59 dB, and with every coupling moved to ground 4.77
+   dB, so the rise comes from wiring capacitance to ground. Each hold node carries about
+   65 fF, against the 5 fF estimate of the schematic, and about 22 fF of it is Magic's
+   fringe on the MIM plates, which may count twice against the kit model's perimeter term.
+   The buffer's gate-drain charge reaches a larger hold node as a smaller error, which would
+   raise the gain, but that is not shown. No binding row depends on the absolute gain.
+
+Extraction too slow for CI
+   Magic draws every unit sink of the trim DAC as its own device, so the extracted bank has
+   1,104 MOSFETs (648 in the schematic) and 7,698 capacitors. A smoke run at tt with it took
+   17.5 minutes, against 13.9 minutes for the same extraction with parallel fingers merged
+   (m and mult, as the schematic writes them) and couplings under 1 fF grounded at both ends
+   (scripts/merge_extraction.py, ``make extract``), the two run side by side. The merged
+   netlist keeps 648 MOSFETs, 1,142 couplings (6.0 pF) and 8.5 pF to ground, and gave 42.2
+   dB SNDR, 4.39 dB gain and 15.85 mW, against 39.8 dB, 4.33 dB and 15.87 mW for Magic's
+   netlist. The SNDR differs by more than the ±0.7 dB of numerical noise seen in such runs
+   (see "Transient tolerance kept at 1"), and the cause is not separated. Every
+   whole-circuit bench uses the merged netlist.
+
 Front end and bias
 ------------------
 
