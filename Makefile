@@ -40,9 +40,10 @@ smoke: rtl extract
 	signoff sim $(CONFIG) smoke --corner tt
 
 # Every configuration in signoff/, the locked limits files aside. The whole circuit takes
-# seven runs at once, three of them trim samples with two simulations each, which stay within
-# 24 GB at about 2 GB a run. The drawn blocks' own configurations are light, so they run
-# beside it on one slot each and print their logs at the end.
+# five runs at once. One is the trim bench, whose three samples run two simulations each, so
+# up to ten whole-circuit simulations of 2 GB share the 23 GB of memory; seven slots let the
+# out-of-memory killer stop a run. The drawn blocks' own configurations are light, so they
+# run beside it on one slot each and print their logs at the end.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCK_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
 
@@ -53,7 +54,7 @@ signoff: rtl extract
 	  pids="$$pids $$!"; \
 	done; \
 	echo "signoff run $(CONFIG)"; \
-	signoff run -j 7 $(CONFIG) || status=1; \
+	signoff run -j 5 $(CONFIG) || status=1; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(BLOCK_CONFIGS); do \
 	  echo "signoff run $$config"; \
