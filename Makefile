@@ -3,7 +3,7 @@
 CONFIG := signoff/delayline.toml
 PYTHON ?= python3
 
-.PHONY: all rtl layout extract pytest sim smoke signoff test clean
+.PHONY: all rtl layout extract pytest sim smoke crossed signoff test clean
 
 all: rtl
 
@@ -38,6 +38,11 @@ sim: rtl extract
 
 smoke: rtl extract
 	signoff sim $(CONFIG) smoke --corner tt
+
+# Each block's shortest bench at crossed corners of process, supply, temperature and passives,
+# outside CI, on the schematics. About 90 minutes with three ngspice runs at a time.
+crossed: rtl
+	$(PYTHON) scripts/crossed_corners.py
 
 # Every configuration in signoff/, the locked limits files aside. The whole circuit takes
 # five runs at once. One is the trim bench, whose three samples run two simulations each, so
