@@ -33,10 +33,10 @@ pytest:
 	$(PYTHON) -m pytest -q
 
 # Delay at tt: delay errors at codes 8 and 16, latency, SNDR and HD3
-sim: rtl extract
+sim: rtl
 	signoff sim $(CONFIG) delay --corner tt
 
-smoke: rtl extract
+smoke: rtl
 	signoff sim $(CONFIG) smoke --corner tt
 
 # Each block's shortest bench at crossed corners of process, supply, temperature and passives,
@@ -45,21 +45,21 @@ crossed: rtl
 	$(PYTHON) scripts/crossed_corners.py
 
 # Every configuration in signoff/, the locked limits files aside. The whole circuit takes
-# five runs at once. One is the trim bench, whose three samples run two simulations each, so
-# up to ten whole-circuit simulations of 2 GB share the 23 GB of memory; seven slots let the
-# out-of-memory killer stop a run. The drawn blocks' own configurations are light, so they
-# run beside it on one slot each and print their logs at the end.
+# six runs at once. The three trim samples take a slot each and run two simulations each,
+# so at most nine whole-circuit simulations of 2 GB run. Seven slots (ten simulations,
+# 20 GB) leave too little of the 23 GB for the drawn blocks' own configurations, which run
+# beside it on one slot each and print their logs at the end.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCK_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
 
-signoff: rtl extract
+signoff: rtl layout
 	@mkdir -p build; status=0; pids=""; \
 	for config in $(BLOCK_CONFIGS); do \
 	  signoff run -j 1 $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & \
 	  pids="$$pids $$!"; \
 	done; \
 	echo "signoff run $(CONFIG)"; \
-	signoff run -j 5 $(CONFIG) || status=1; \
+	signoff run -j 6 $(CONFIG) || status=1; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(BLOCK_CONFIGS); do \
 	  echo "signoff run $$config"; \

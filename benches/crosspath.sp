@@ -52,11 +52,14 @@ xclk clkp clkn rstn
 + en0 en1 en2 en3 en4 en5 en6 en7 en0b en1b en2b en3b en4b en5b en6b en7b
 + cka ckab ckb ckbb ckl vdd 0 clock_gen
 
-* row driver load estimates on the latch clocks, 32 latch gates and 80 fF of wire
-ccka cka 0 100f
-cckab ckab 0 100f
-cckb ckb 0 100f
-cckbb ckbb 0 100f
+* row driver load estimates on the latch clocks, 32 latch gates and 80 fF of wire, and the
+* bank's own wire estimates of the top level (code latch clocks and the input runs)
+ccka cka 0 140f
+cckab ckab 0 140f
+cckb ckb 0 140f
+cckbb ckbb 0 140f
+cwfp fp 0 100f
+cwfn fn 0 100f
 
 * Path 0 holds +63 while the others move, with quiet frames before and after, then runs the
 * step codes. Paths 1 to 7 share one magnitude and one sign pin, so they change together

@@ -35,6 +35,15 @@ xsb VDD VSS FP FN
 + TRIM7_0 TRIM7_1 TRIM7_2 TRIM7_3 TRIM7_4 TRIM7_5 TRIM7_6
 + NBT VCAS WP0 WP1 WP2 WP3 WP4 WP5 WP6 WP7 WN0 WN1 WN2 WN3 WN4 WN5 WN6 WN7 sampler_bank
 
+* sampler bank wire estimates, kept here because the bank's own netlist is the LVS reference
+* one input run per side across the eight paths, and the code latch clocks of 28 latches a group
+cwfp FP VSS 100f
+cwfn FN VSS 100f
+cwcka CKA VSS 40f
+cwckab CKAB VSS 40f
+cwckb CKB VSS 40f
+cwckbb CKBB VSS 40f
+
 * stage 2, row latches of group A (paths 0 to 3) and group B (paths 4 to 7)
 xrowa VDD VSS CKA CKAB
 + ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7 ROW8 ROW9 ROW10 ROW11 ROW12 ROW13 ROW14 ROW15

@@ -127,7 +127,8 @@ Out of memory in CI
    one trim segment for want of memory. Each sample now runs at most two segments at once,
    and CI runs signoff with seven runs at a time, for at most ten processes in 24 GB. With
    the steering trim DAC a process holds about 2.0 GB. Twelve at once (ten of CI and two
-   more) left no memory free, so nothing else may run beside CI.
+   more) left no memory free, and the kernel stopped one CI run, so nothing else may run
+   beside CI. CI now runs five at a time, for at most eight simulations.
 
 Trim short of -50 dBc, first attempt
    The first trim bench at tt (three samples) took the Fs/8 spur from -24.2, -28.7 and
@@ -296,6 +297,58 @@ to 3 dB for 7 to 11 % of the gain. Device bypass adds false distortion to such a
 the configuration's bypass=1 the buffer's HD3 read -64 dBc instead of -89 dBc, so the
 frontend deck turns it off.
 
+Crossed corners
+---------------
+
+``make crossed`` (scripts/crossed_corners.py) runs each block's shortest bench on the
+schematics at seven crossings of the specification's ranges, outside CI: ss_hot (ss, 1.7 V,
+85 °C, slow passives), ff_hot_low (ff, 1.7 V, 85 °C, fast passives), ff_cold (ff, 1.9 V,
+-40 °C, fast passives), ss_fastpassive (ss, 1.7 V, -40 °C, fast passives), ff_slowpassive
+(ff, 1.9 V, 85 °C, slow passives), sf_cold and fs_cold (1.7 V, -40 °C, typical passives).
+Its run of 2026-12-20, on the circuit with the steering DAC and the schematic bank, gave:
+
+================================  ======  ==========  =======  ==============  ==============  =======  =======  ============
+Figure                            ss_hot  ff_hot_low  ff_cold  ss_fastpassive  ff_slowpassive  sf_cold  fs_cold  Limit
+================================  ======  ==========  =======  ==============  ==============  =======  =======  ============
+Loop phase margin (deg)           89.9    91.8        87.2     89.2            89.4            88.0     90.3     ≥ 45
+VG below VDD (V)                  0.389   0.549       0.626    0.303           0.725           0.483    0.252    plan ≥ 0.25
+Bias settling (ns)                543     336         274      309             482             405      300      ≤ 1000
+Token error after reset           0.019   0.006       0.003    0.011           0.002           0.003    0.002    ≤ 0.25
+Sampler track constant (ns)       0.278   0.161       0.097    0.167           0.173           0.133    0.207    plan ≤ 0.25
+Amplifier HD3, nominal (dBc)      -57.9   -56.4       -50.4    -53.0           -54.9           -52.4    -52.4
+Trim crosstalk (LSB)              0.149   0.206       (21.5)   0.174           (35.6)          (4.57)   (8.80)   ≤ 0.1
+Smallest trim step (LSB)          0.44    0.58        (0.60)   0.39            (-0.39)         (0.40)   (-7.37)  ≥ 0
+Smoke SNDR (dB)                   38.5    (25.6)      (4.3)    33.8            32.1            not run  not run  ≥ 30 at tt
+Smoke power (mW)                  12.1    (21.1)      (33.7)   10.6            20.7            not run  not run  ≤ 20 at tt
+================================  ======  ==========  =======  ==============  ==============  =======  =======  ============
+
+Every bias, clock and front-end figure holds at every crossing. The thin ones are VG at
+fs_cold (0.252 V of headroom, with the loop gain down to 27.6 dB from 35 to 40 dB) and the
+sampler's track constant at ss_hot (0.278 ns against the plan's 0.25 ns). The two smoke
+runs at sf_cold and fs_cold were stopped when memory ran out and have no figures.
+
+False operating point at the crossings
+   The figures in brackets come from runs that started from a false operating point: the
+   dynamic gmin stepping failed, and true gmin stepping ended at a state with IREF at 3 mV,
+   NBT at 0.35 V, VCAS at 1.02 V and the clock lines at mid-rail (crosspath deck at
+   ff_cold). The follower gates then recover through 100 kΩ and 2 pF, and the smoke run at
+   ff_cold never saw CKL move, which was not explained before the probe was stopped. The
+   startup bench, which ramps the supply, settles within 543 ns at every crossing, so the
+   fault is in how these decks start. Holding RSTN low for 100 ns more took the follower
+   gate error at release from 92 mV to 9 mV in a 160 ns probe at ff_cold, and VCAS needs
+   about 200 ns. The decks also need a check that fails a run whose bias starts far off.
+   This stays in signoff/pending.
+
+Trim crosstalk read from a settling reference
+   The crosspath bench draws its reference line through the quiet frames 1, 2, 9 and 10,
+   and frames 1 and 2 still settle after reset, so the drift is read as crosstalk. At
+   ff_hot_low the same deck with the other codes held at 0 showed that the level drifts by
+   0.35 LSB from frame 1 to frame 4 with no disturbance at all, and against that run the
+   true crosstalk is -0.076 LSB when the other paths step to +63 and +0.002 LSB when they
+   step to -63 (frames 3 and 4 only). The 0.17 LSB of the trim_crosstalk row at tt is
+   therefore likely the bench's own. The bench needs quiet frames before the codes move, or
+   a held-codes reference run. This stays in signoff/pending with the row.
+
 Sampler bank layout
 -------------------
 
@@ -328,8 +381,22 @@ Extraction too slow for CI
    netlist keeps 648 MOSFETs, 1,142 couplings (6.0 pF) and 8.5 pF to ground, and gave 42.2
    dB SNDR, 4.39 dB gain and 15.85 mW, against 39.8 dB, 4.33 dB and 15.87 mW for Magic's
    netlist. The SNDR differs by more than the ±0.7 dB of numerical noise seen in such runs
-   (see "Transient tolerance kept at 1"), and the cause is not separated. Every
-   whole-circuit bench uses the merged netlist.
+   (see "Transient tolerance kept at 1"), and the cause is not separated.
+
+Extracted bank fails the delay row at ss_cold (open)
+   The clean-clone CI run of commit 84ba89d simulated every whole-circuit bench with the
+   merged extraction. At tt and ff_hot the delay bench gave 39.3 and 39.4 dB SNDR and HD3
+   of -46.8 and -49.9 dBc, but at ss_cold the SNDR fell to 20.4 dB against 30 dB (SFDR
+   25.5 dB). A fit of each path in the code-1 window of that run shows, without mismatch,
+   path offsets from -13.9 to +12.5 mV, gains within ±2.7 % and sampling times within ±124
+   ps at ss_cold, against ±0.8 mV, ±0.6 % and ±30 ps at tt, and an output amplitude of
+   257 mV against 175 mV. The bank's own track time constant at ss_cold is 0.236 ns, within
+   its 0.25 ns row. Whether Magic's wiring, the grounding of the small couplings or a bias
+   point at 1.7 V and -40 °C is the cause was not found, so the binding rows still simulate
+   the schematic bank. Its wire estimates (100 fF on each input run, 40 fF on each code
+   latch clock) now sit in the top level, because the bank's netlist is the LVS reference
+   and may hold no ideal element; the 5 fF estimate on each hold node is gone, against the
+   65 fF that the extraction finds there.
 
 Front end and bias
 ------------------

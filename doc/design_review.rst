@@ -191,3 +191,24 @@ from a review of the first whole-circuit cut, its netlists, benches and runs.
      - high
      - Make the paths alike by design, budgeted for 45 dB.
      - not resolved yet; design notes, "Paths that differ without mismatch"
+   * - 25
+     - Magic's extraction of the drawn bank has 1,104 MOSFETs and 7,698 capacitors, and
+       made a whole-circuit run about 25 % slower, which CI cannot carry.
+     - medium
+     - The benches take the extraction with parallel fingers merged and couplings under
+       1 fF grounded at both ends.
+     - make extract; design notes, "Extraction too slow for CI"; not yet in the binding
+       rows (row 27)
+   * - 26
+     - At five crossings of process, supply and temperature the whole-circuit and
+       cross-path decks start from a false operating point.
+     - medium
+     - A longer reset and a check on the starting bias in the decks.
+     - not resolved yet; design notes, "Crossed corners"
+   * - 27
+     - With the extracted bank the delay bench at ss_cold reads 20.4 dB of SNDR against
+       30 dB, with path offsets of ±14 mV and timing of ±124 ps without mismatch.
+     - high
+     - not found yet; the binding rows simulate the schematic bank meanwhile
+     - listed in signoff/pending; design notes, "Extracted bank fails the delay row at
+       ss_cold"

@@ -89,6 +89,26 @@ The flow rows come from the pointer logic alone: 184 cells, 2,337 µm² of cells
 The plots come from the first landing's delay bench at tt (schematic, tone switched on
 abruptly) through `python3 -m scripts.plot_datasheet RUN_FOLDER doc/img`.
 
+## Layout
+
+The sampler bank is the drawn core. layout/sampler_bank.tcl draws it in Magic from the kit's
+device generators: one unit path placed eight times in the order 0 4 2 6 7 3 5 1 from the
+top, so that the two row-clock groups share their centroid, each path's P and N hold
+capacitors side by side between two dummies, a guard ring round every device, and the
+paths' own ports on the right edge with the shared nets on metal4 spines pinned at the top.
+The first cut is loose, 407 by 772 µm (313,994 µm²). signoff/sampler_bank.toml checks its
+DRC (the KLayout deck and Magic's full rules), its LVS and the slowest track time constant of
+the extracted bank from a 50 Ω source (project row track_tau, at most 0.25 ns). The binding
+rows still simulate the schematic bank. A CI run with the extracted bank in every
+whole-circuit bench (parallel fingers merged and couplings under 1 fF grounded at both ends,
+`make extract`, because Magic's full netlist made each run about 25 % slower) missed the
+delay row at ss_cold with 20.4 dB of SNDR, and the cause is not found yet (design notes,
+"Extracted bank fails the delay row at ss_cold").
+
+![Sampler bank layout](doc/sampler_bank_layout.png)
+
+The plot comes from `$PYTHON_EXE scripts/plot_layout.py` on the GDS that `make layout` writes.
+
 ## Ports
 
 | Port | Direction | Description |
@@ -111,14 +131,17 @@ the output about 1.5 frames later.
 ## Running it
 
 You need the tools of the `chip` machine: ngspice 45 with d_cosim, Icarus Verilog, Yosys,
-OpenROAD with the flow scripts in `$FLOW_HOME`, the SKY130 kit in `$PDK_ROOT`, Python 3 with
+OpenROAD with the flow scripts in `$FLOW_HOME`, Magic, Netgen and KLayout, the SKY130 kit in `$PDK_ROOT`, Python 3 with
 numpy and scipy, and `signoff`, the project's sign-off command. On a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make sim` | builds the pointer logic and runs the delay bench at tt; prints the delay errors at codes 8 and 16, the latency, SNDR and HD3 (about 35 minutes) |
-| `make test` | what CI runs: the Python tests, then `signoff run signoff/delayline.toml` |
-| `make smoke` | the short whole-circuit run at tt (about 10 minutes) |
+| `make sim` | builds the pointer logic and the extracted bank and runs the delay bench at tt; prints the delay errors at codes 8 and 16, the latency, SNDR and HD3 (about 35 minutes) |
+| `make test` | what CI runs: the Python tests, then `signoff run` on signoff/delayline.toml and, beside it, on signoff/sampler_bank.toml |
+| `make smoke` | the short whole-circuit run at tt (about 15 minutes) |
+| `make layout` | draws the sampler bank in Magic (build/layout/sampler_bank.gds) |
+| `make extract` | extracts the drawn bank and merges its fingers for the whole-circuit benches |
+| `make crossed` | each block's shortest bench at seven crossed corners, outside CI (about 90 minutes) |
 
 `signoff run` ends with its verdict on the last line. Only `SIGNOFF PASS` means signed off.
 `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, each with its
@@ -189,6 +212,7 @@ that it is a deliberate test bug.
 |---|---|---|---|
 | tests/faults/two_tokens.patch | ring flip-flop 4 set in reset like the first stage, so two tokens circulate | reset_release | token error 1.007 at tt (`signoff sim` of a patched copy, schematic) |
 | tests/faults/early_valid.patch | VALID one frame early in the pointer logic | logic_bench | 138 failed checks (`bash scripts/logic_bench.sh`) |
+| tests/faults/spine_via.patch | the via3 at each spine tap of the bank layout left out, so the paths' shared nets lose their pins | lvs of signoff/sampler_bank.toml | LVS fails on shorted ports (`signoff run signoff/sampler_bank.toml`, fault run) |
 
 ## Documents
 
