@@ -150,7 +150,13 @@ Trim short of -50 dBc, second attempt (open)
    move the path means by at most 1.3 mV, within the draw tolerance in every pair. The
    residue is larger than the steps and the draw explain, so the DAC's nonlinearity away from
    the calibration codes and the cross-path effect of the codes (0.17 LSB in the cross-path
-   bench) are the next suspects. The row stays in signoff/pending.
+   bench) are the next suspects. The CI run of commit 84ba89d, with the extracted bank,
+   gave -42.9, -43.7 and -45.7 dBc from -24.0, -26.3 and -23.8 dBc, and shorted residues of
+   up to 2.3, 3.6 and 1.9 mV against at most 0.4 mV predicted. Every path is calibrated at
+   one sign (+16 on even paths, -16 on odd ones), and in sample 1 the three largest
+   residues (+2.31, -2.23 and -1.52 mV, at codes +17, -28 and -19) belong to paths whose
+   final code has the other sign, so a step for each sign is the next attempt. The row
+   stays in signoff/pending.
 
 Stage-2 settling row met with the changed bench
    The settling bench now raises its tone over one cycle, runs 35.9375 MHz instead of
@@ -397,6 +403,16 @@ Extracted bank fails the delay row at ss_cold (open)
    latch clock) now sit in the top level, because the bank's netlist is the LVS reference
    and may hold no ideal element; the 5 fF estimate on each hold node is gone, against the
    65 fF that the extraction finds there.
+
+Trim pins coupled onto NBT in the drawn bank (open)
+   In the same run the crosspath bench, with the extracted bank, read 13.8 LSB of crosstalk
+   at tt and 15.4 LSB at ff_hot, with 53 mV of ripple on NBT, against 0.17 LSB and 0.35 mV
+   on the schematic. The extraction couples NBT to each path's sign pin by about 10 fF, to
+   VCAS by 235 fF and to INN by 35 fF. The bench toggles the sign pins of seven paths at
+   once, which with about 4.6 pF on NBT would give a kick of roughly 27 mV. The NBT and VCAS
+   spines need a shield or more space from the trim pins before the drawn bank can carry
+   the trim rows. The stage-2 settling row also read 1.009 % at ss_cold with the extracted
+   bank, against 1 %.
 
 Front end and bias
 ------------------

@@ -26,58 +26,65 @@ turn onto an AC-coupled common-source amplifier that drives the 1 pF next stage.
 
 ## Results
 
-Every figure below is from the schematic, because no block is drawn yet. The schematics are
-simulated with junction areas and estimated wire loads. The circuit of this commit is the
-first cut's: a steering trim DAC and a 2 mA output amplifier were built and run in CI, but
-are held back because that run moved the gain change from code 1 to 16 to 0.60 dB at
-ff_hot (design notes, section "Held back", which also lists that run's figures). Limits are
-the specification's, except the rows marked as the project's own. The Run column names the
-run that made each figure:
+The circuit of this commit has the steering trim DAC and the first cut's 1.1 mA output
+amplifier, and its binding rows simulate the schematic sampler bank with junction areas and
+estimated wire loads. The bank is also drawn and extracted (see "Layout"), but a CI run with
+the extraction in every whole-circuit bench missed two rows at ss_cold, so the extraction is
+not yet in the binding rows. Limits are the specification's, except the rows marked as the
+project's own. The Run column names the run that made each figure:
 
-- A: `signoff sim` of commit 92c65c0 on 2026-12-20, this circuit and these benches (the trim
-  bench then ran five runs and a common step, sample 1 only)
-- B: `signoff sim` of this commit on 2026-12-20
-- C: the clean-clone `.ci/run` of commit c7e3e99 on 2026-12-20, for the blocks that it
-  shares with this commit (pointer logic and clock generator)
-- L: the clean-clone CI of the first landing on 2026-12-19, whose benches switched their
-  tones on abruptly
+- E: the clean-clone `.ci/run` of commit 84ba89d on 2026-12-20, the same circuit with the
+  merged extraction of the drawn bank in every whole-circuit bench (extracted layout)
+- S: `signoff sim` runs of this circuit on 2026-12-20, schematic bank: smoke at tt (commit
+  dbdc52c) and codegain at ff_hot (the DAC of this commit on commit ff0d51a)
+- C: the clean-clone `.ci/run` of commit c7e3e99 on 2026-12-20, this DAC with a 2 mA output
+  amplifier, schematic bank
 
 | Row | Limit | tt | ss_cold | ff_hot | Status | Run |
 |---|---|---|---|---|---|---|
-| Delay at code 8, error (ns) | ±0.5 | −0.004 | −0.020 | 0.020 | met | A, L, L |
-| Delay at code 16, error (ns) | ±0.5 | 0.000 | −0.016 | −0.007 | met | A, L, L |
-| Latency, code-1 delay less 20 ns (ns) | ≤ 10 | 1.45 | 1.55 | 1.40 | met | A, L, L |
-| SNDR of the delayed 46.875 MHz tone (dB) | ≥ 30 | 35.4 | 34.2 | 31.9 | met | A, L, L |
-| SNDR, short run (dB) | ≥ 30 | 35.7 | | | met | B |
-| HD3 at 46.875 MHz (dBc) | ≤ −42 | −46.6 | −51.6 | −50.3 | met | A, L, L |
-| Gain at 146.875 MHz relative to 21.875 MHz (dB) | ≥ −5 | −3.31 | −4.08 | −3.27 | met | L |
-| Gain change, code 1 to 16, 96.875 MHz (dB) | ±0.5 | | | 0.20 | met | A |
-| Same, stretch (dB) | ±0.2 | | | 0.199 | met, stretch | A |
-| Fs/8 spur after trim, 21.875 MHz (dBc) | ≤ −50 | −40.1 (sample 1) | | | pending | A |
-| Fs/8 spur before trim (dBc) | printed | −24.2 (sample 1) | | | printed | A |
-| Model less transistor Fs/8 spur before trim (dB) | ±3 | 0.26 (sample 1) | | | met | A |
-| SFDR at 46.875 MHz after trim (dB) | ≥ 50, stretch | 35.5 (sample 1) | | | unmet, stretch | A |
+| Delay at code 8, error (ns) | ±0.5 | 0.009 | −0.023 | 0.016 | met | E |
+| Delay at code 16, error (ns) | ±0.5 | 0.006 | −0.002 | 0.000 | met | E |
+| Latency, code-1 delay less 20 ns (ns) | ≤ 10 | 1.48 | 1.65 | 1.45 | met | E |
+| SNDR of the delayed 46.875 MHz tone (dB) | ≥ 30 | 39.3 | **20.4** | 39.4 | missed at ss_cold extracted; 36.8 on the schematic (C) | E |
+| SNDR, short run (dB) | ≥ 30 | 38.1 | | | met | S |
+| HD3 at 46.875 MHz (dBc) | ≤ −42 | −46.8 | −47.3 | −49.9 | met | E |
+| Gain at 146.875 MHz relative to 21.875 MHz (dB) | ≥ −5 | −3.29 | **−5.72** | −3.07 | missed at ss_cold extracted; −3.64 on the schematic (C) | E |
+| Gain change, code 1 to 16, 96.875 MHz (dB) | ±0.5 | | | 0.178 (0.067 extracted) | met | S, E |
+| Same, stretch (dB) | ±0.2 | | | 0.178 (0.067 extracted) | met, stretch | S, E |
+| Fs/8 spur after trim, 21.875 MHz, samples 1 to 3 (dBc) | ≤ −50 | −42.9, −43.7, −45.7 | | | pending | E |
+| Fs/8 spur before trim (dBc) | printed | −24.0, −26.3, −23.8 | | | printed | E |
+| Model less transistor Fs/8 spur before trim (dB) | ±3 | 0.47, −0.13, 0.07 | | | met | E |
+| SFDR at 46.875 MHz after trim (dB) | ≥ 50, stretch | 37.3, 36.0, 33.3 | | | unmet, stretch | E |
 | Input-referred noise, DC to 200 MHz, 85 °C (µV) | ≤ 500 | | | | pending: no bench yet | |
-| Supply power (mW) | ≤ 20 | 14.04 | | | met | B |
-| Common-mode loop phase margin (deg) | ≥ 45 | 88.6 | 88.6 | 90.5 | met | B, L, L |
-| Bias settling after the supply ramp (ns) | ≤ 1000 | 260 | 350 | 248 | met | B, L, L |
-| Failed checks of the logic testbench | 0 | 0 | | | met | C |
-| Unknown outputs after reset | 0 | 0 | | | met | C |
-| Worst slack, slow corner, 5 % derate (ns) | ≥ 0 | 0.308 | | | met | C |
-| Worst slack, fast corner, 5 % derate (ns) | ≥ 0 | 0.098 | | | met | C |
-| Routing and DRC violations | 0 | 0 | | | met | C |
-| SNDR of the trimmed 21.875 MHz tone under mismatch (dB), project | ≥ 30 | 24.4 (sample 1) | | | pending | A |
-| Draw comparison misses, project, stretch | 0 | 0 (sample 1) | | | printed | A |
-| Code-16 output onset error (ns), project | ±5 | | | 0.18 | met | A |
-| Largest path error, filled rows, 35.9375 MHz (%), project | ≤ 1 | | 0.94 | | met | B |
-| Token count error after a reset release at any clock phase, project | ≤ 0.25 | 0.004 | 0.011 | 0.002 | met | C |
+| Supply power (mW) | ≤ 20 | 15.63 | | | met | S |
+| Common-mode loop phase margin (deg) | ≥ 45 | 88.6 | 88.6 | 90.5 | met | E |
+| Bias settling after the supply ramp (ns) | ≤ 1000 | 318 | 351 | 324 | met | E |
+| Failed checks of the logic testbench | 0 | 0 | | | met | E |
+| Unknown outputs after reset | 0 | 0 | | | met | E |
+| Worst slack, slow corner, 5 % derate (ns) | ≥ 0 | 0.308 | | | met | E |
+| Worst slack, fast corner, 5 % derate (ns) | ≥ 0 | 0.098 | | | met | E |
+| Routing and DRC violations | 0 | 0 | | | met | E |
+| SNDR of the trimmed 21.875 MHz tone under mismatch (dB), project | ≥ 30 | 25.6, 23.9, 23.1 | | | pending | E |
+| Draw comparison misses, project, stretch | 0 | 0, 0, 0 | | | met, stretch | E |
+| Code-16 output onset error (ns), project | ±5 | | | 0.118 (0.249 extracted) | met | S, E |
+| Largest path error, filled rows, 35.9375 MHz (%), project | ≤ 1 | | **1.009** extracted; 0.995 on the schematic (C) | | missed extracted | E, C |
+| Token count error after a reset release at any clock phase, project | ≤ 0.25 | 0.004 | 0.011 | 0.002 | met | E |
+| Trim crosstalk between paths (LSB), project | ≤ 0.1 | 0.17 (13.8 extracted) | 0.096 (21.4 extracted) | 0.19 (15.4 extracted) | pending | C, E |
+| Smallest trim step across the major carries (LSB), project | ≥ 0 | 0.25 extracted | **−6.85** extracted | 0.16 extracted | missed at ss_cold extracted, met on the schematic (C) | E, C |
+| Slowest track time constant, bank alone (ns), project | ≤ 0.25 | 0.176 | 0.236 | 0.145 | met | E |
 
-With the first DAC the trim of sample 1 took the Fs/8 spur from −24.2 to −40.1 dBc with a
-common step; the steps of the eight paths were 15 % apart, which is why the trim now divides
-each offset by its path's own step. A tone moved the path means by up to 1.7 mV against
-the shorted input, within the draw tolerance of 2.7 mV. The per-cell read inverter offsets
-repeat every 128 samples, which the per-path trim cannot remove, and hold the SNDR of the
-trimmed tone to about 24 dB under mismatch.
+The trim took the Fs/8 spur from about −25 dBc to −43 to −46 dBc with the extracted bank
+(run E), and to −42 to −49 dBc on the schematic (run C). The shorted residues at the final
+codes are larger than the steps and the draw explain, and in sample 1 the three largest
+belong to paths whose final code has the other sign than their calibration code (design
+notes, "Trim short of -50 dBc, second attempt"). The per-cell read inverter offsets repeat
+every 128 samples, which the per-path trim cannot remove, and hold the SNDR of the trimmed
+tone to about 24 dB under mismatch.
+
+On the schematic bank, run C gave delay SNDR of 39.5, 36.8 and 37.1 dB, HD3 of −47.5,
+−49.2 and −49.0 dBc and a gain at 146.875 MHz of −2.95, −3.64 and −2.89 dB at tt, ss_cold
+and ff_hot, with the 2 mA amplifier instead of this commit's. No whole run of this commit's
+schematic circuit was made at ss_cold.
 
 The flow rows come from the pointer logic alone: 184 cells, 2,337 µm² of cells in a
 6,247 µm² die on sky130hd.
@@ -150,44 +157,46 @@ runs `make test`.
 
 ## Simulation rate and CI time
 
-The whole circuit has 2,821 MOSFET instances, under the 3,500 of the plan. The kit's
-transistor model adds five internal nodes to every device, so the circuit has about 15,700
-equations, and 70 % of the time goes into loading the devices. A whole-circuit run holds
-about 1.8 GB (2.0 GB with the held-back DAC) and costs about 3.5 CPU seconds per simulated
-nanosecond alone on the machine, and 4 to 4.5 with every core busy. The KLU solver (set in
+The whole circuit has 3,178 MOSFET instances, under the 3,500 of the plan (the steering DAC and its cascode bias added 357 to the first cut's 2,821). The kit's
+transistor model adds five internal nodes to every device, so the first cut already had
+about 15,700 equations, and 70 % of the time goes into loading the devices. A whole-circuit run holds
+about 2.0 GB and costs about 3.5 CPU seconds per simulated nanosecond alone on the
+machine, and 4.5 to 4.8 with every core busy. The KLU solver (set in
 benches/harness.sp) and device bypass (`[spice] options` in signoff/delayline.toml) are used.
 XSPICE's transient tolerance stays at 1: raising it moved the trim path offsets by 0.5 mV and
 the smoke SNDR by 0.8 dB in side-by-side runs (design notes, "Transient tolerance
 kept at 1").
 
-No whole `.ci/run` was made of this commit. The clean-clone run of commit c7e3e99, with the
-held-back DAC and its cross-path bench at three corners at reltol 1e-4, took 119 minutes
-(7,166 s) on 8 cores, a minute short of the 120-minute limit of a landing, with two other simulations beside it for its first 11 minutes: 109 minutes in the
-spec group and 11 in the faults, whose stage-3 fault reran the smoke bench. It ended
-SIGNOFF FAIL on the gain change that the held-back circuit moved and on the pending row of
-stage2_settling, which that circuit met. This commit has a lighter circuit, no cross-path
-bench, and a circuit fault that reruns the reset sweep of the clock generator instead of the
-smoke bench, so it should take less; the 75-minute target is not met.
+No whole `.ci/run` was made of this commit. The clean-clone run of commit 84ba89d, the same
+circuit with the extracted bank in every whole-circuit bench and five runs at once, took
+136 minutes (8,130 s) on 8 cores and ended SIGNOFF FAIL on the rows that the extraction missed at
+ss_cold (see "Results"); the sampler_bank configuration passed beside it. Its spec group took 131 minutes and the faults 4. The spec group ran long because the three trim samples held
+three of the five slots and the project's own rows (settling, resetsweep, crosspath) started
+only after every locked row had started: the settling run began at 84 minutes and the
+cross-path runs at 101 minutes.
 
-| Bench | Runs | Simulated time a run (ns) | Seconds a run, c7e3e99 |
+| Bench | Runs | Simulated time a run (ns) | Seconds a run, 84ba89d |
 |---|---|---|---|
-| trim | 3 samples of 4 runs | 505, 425, 425, 525 | 5,357 to 5,485 a sample; ngspice 7,802 to 7,929 CPU s a sample |
-| delay | 3 corners | 615 | 3,264 to 3,328 |
-| codegain | ff_hot | 562 | 2,627 |
-| settling | ss_cold | 562 | 2,656 |
-| flatness | 3 corners | 268 | 1,385 to 1,427 |
-| smoke | tt | 172 | 1,029 |
-| crosspath (held back) | 3 corners | 432, sampler bank block | 1,159 to 1,696 |
-| resetsweep | 3 corners | 430, clock generator | 153 to 197 |
-| flow | 1 | | 196 |
+| trim | 3 samples of 4 runs | 505, 425, 425, 525 | 2,384 to 2,420, 1,999 to 2,054, 1,951 to 2,021, 2,366 to 2,393 |
+| delay | 3 corners | 615 | 2,772 to 2,907 |
+| codegain | ff_hot | 562 | 2,615 |
+| settling | ss_cold | 562 | 2,636 |
+| flatness | 3 corners | 268 | 1,223 to 1,302 |
+| smoke | tt | 172 | 759 |
+| crosspath | 3 corners | 432, sampler bank block, reltol 1e-4 | 1,593 to 1,794 |
+| resetsweep | 3 corners | 430, clock generator | 162 to 174 |
+| flow | 1 | | 143 |
 | cmloop, startup, logic | 3, 3, 1 | | under 5 each |
-| faults (stage-3 swap on the smoke bench, early VALID) | 2 | 172 | 643 in all |
+| sampler_bank configuration | DRC, LVS, extraction, 3 track runs, 1 fault | | 488 in all, beside the rest |
 
-The seconds are wall-clock seconds of each run with up to ten runs on the eight cores, and
-the trim bench also prints the CPU time of its ngspice runs. The trim bench is the longest
-chain: each sample runs two steps of two whole-circuit runs (505 and 425 ns, then 425 and
-525 ns), and the three samples take about half of the CPU time of a CI run. A later session
-on a machine of 2 cores would need about four times as long, far over the limit.
+Each whole-circuit simulation had a core of its own, so the seconds are close to CPU
+seconds; the sum is about 50,000. This commit simulates the schematic bank, about 8 % less
+a run, and takes six runs at once. A list-scheduling model of these runs gives about
+115 minutes for its spec group on this machine, plus about 5 for the faults, which is at the
+120-minute limit. The landing of commit ff0d51a took 79 minutes where the same model gives
+102, so the landing machine would take about 93. The 75-minute target is not met, and the
+order of the runs, not the core count, sets the tail: the settling run starts after every
+locked row has started.
 
 ## Changes from the reference design
 
