@@ -4,14 +4,17 @@ Offset trim
 Each of the eight sampler paths has its own offset, mostly from the mismatch of its
 switched-inverter buffer. The offsets repeat every eight samples and appear at the output
 as spurs at multiples of Fs/8. Every path therefore has a 7-bit trim current DAC that sinks
-current from one of its two write buses while the buffer is enabled. The DAC is set through
-the TRIMk[6:0] pins of path k.
+current from one of its two write buses while the buffer is enabled. Its cascoded sinks
+conduct all the time and send their current to a dump inverter whenever it is not on the
+bus. The DAC is set through the TRIMk[6:0] pins of path k, which are latched on the row
+clock of the path's group (CKA for paths 0 to 3, CKB for paths 4 to 7), so a pin change
+takes effect at the next row latch.
 
 ========  ===================================================================
 Bit       Function
 ========  ===================================================================
 6         Sign. Low sinks from WP, high sinks from WN.
-5 to 0    Magnitude, binary weighted, 0.53 uA LSB into the write bus.
+5 to 0    Magnitude, binary weighted, about 0.64 uA LSB into the write bus.
 ========  ===================================================================
 
 A code runs from -63 to +63 in steps of about 0.5 mV referred to the input at tt, so the

@@ -29,14 +29,14 @@ turn onto an AC-coupled common-source amplifier that drives the 1 pF next stage.
 The circuit of this commit has the steering trim DAC and the first cut's 1.1 mA output
 amplifier, and its binding rows simulate the schematic sampler bank with junction areas and
 estimated wire loads. The bank is also drawn and extracted (see "Layout"), but a CI run with
-the extraction in every whole-circuit bench missed two rows at ss_cold, so the extraction is
-not yet in the binding rows. Limits are the specification's, except the rows marked as the
+the extraction in every whole-circuit bench missed two binding rows and two of the
+project's rows at ss_cold, so the extraction is not yet in the binding rows. Limits are the specification's, except the rows marked as the
 project's own. The Run column names the run that made each figure:
 
 - E: the clean-clone `.ci/run` of commit 84ba89d on 2026-12-20, the same circuit with the
   merged extraction of the drawn bank in every whole-circuit bench (extracted layout)
 - S: `signoff sim` runs of this circuit on 2026-12-20, schematic bank: smoke at tt (commit
-  dbdc52c) and codegain at ff_hot (the DAC of this commit on commit ff0d51a)
+  dbdc52c) and codegain at ff_hot (the DAC of this commit applied to commit ff0d51a)
 - C: the clean-clone `.ci/run` of commit c7e3e99 on 2026-12-20, this DAC with a 2 mA output
   amplifier, schematic bank
 
