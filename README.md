@@ -36,7 +36,8 @@ project's own. The Run column names the run that made each figure:
 - E: the clean-clone `.ci/run` of commit 84ba89d on 2026-12-20, the same circuit with the
   merged extraction of the drawn bank in every whole-circuit bench (extracted layout)
 - S: `signoff sim` runs of this circuit on 2026-12-20, schematic bank: smoke at tt (commit
-  dbdc52c) and codegain at ff_hot (the DAC of this commit applied to commit ff0d51a)
+  dbdc52c), codegain at ff_hot (the DAC of this commit applied to commit ff0d51a), and
+  delay, flatness and settling at ss_cold and crosspath at three corners (commit ad3497e)
 - C: the clean-clone `.ci/run` of commit c7e3e99 on 2026-12-20, this DAC with a 2 mA output
   amplifier, schematic bank
 
@@ -45,10 +46,10 @@ project's own. The Run column names the run that made each figure:
 | Delay at code 8, error (ns) | ±0.5 | 0.009 | −0.023 | 0.016 | met | E |
 | Delay at code 16, error (ns) | ±0.5 | 0.006 | −0.002 | 0.000 | met | E |
 | Latency, code-1 delay less 20 ns (ns) | ≤ 10 | 1.48 | 1.65 | 1.45 | met | E |
-| SNDR of the delayed 46.875 MHz tone (dB) | ≥ 30 | 39.3 | **20.4** | 39.4 | missed at ss_cold extracted; 36.8 on the schematic (C) | E |
+| SNDR of the delayed 46.875 MHz tone (dB) | ≥ 30 | 39.3 | 36.8 (**20.4** extracted) | 39.4 | met; missed at ss_cold extracted | E, S |
 | SNDR, short run (dB) | ≥ 30 | 38.1 | | | met | S |
 | HD3 at 46.875 MHz (dBc) | ≤ −42 | −46.8 | −47.3 | −49.9 | met | E |
-| Gain at 146.875 MHz relative to 21.875 MHz (dB) | ≥ −5 | −3.29 | **−5.72** | −3.07 | missed at ss_cold extracted; −3.64 on the schematic (C) | E |
+| Gain at 146.875 MHz relative to 21.875 MHz (dB) | ≥ −5 | −3.29 | −4.08 (**−5.72** extracted) | −3.07 | met; missed at ss_cold extracted | E, S |
 | Gain change, code 1 to 16, 96.875 MHz (dB) | ±0.5 | | | 0.178 (0.067 extracted) | met | S, E |
 | Same, stretch (dB) | ±0.2 | | | 0.178 (0.067 extracted) | met, stretch | S, E |
 | Fs/8 spur after trim, 21.875 MHz, samples 1 to 3 (dBc) | ≤ −50 | −42.9, −43.7, −45.7 | | | pending | E |
@@ -67,9 +68,9 @@ project's own. The Run column names the run that made each figure:
 | SNDR of the trimmed 21.875 MHz tone under mismatch (dB), project | ≥ 30 | 25.6, 23.9, 23.1 | | | pending | E |
 | Draw comparison misses, project, stretch | 0 | 0, 0, 0 | | | met, stretch | E |
 | Code-16 output onset error (ns), project | ±5 | | | 0.118 (0.249 extracted) | met | S, E |
-| Largest path error, filled rows, 35.9375 MHz (%), project | ≤ 1 | | **1.009** extracted; 0.995 on the schematic (C) | | missed extracted | E, C |
+| Largest path error, filled rows, 35.9375 MHz (%), project | ≤ 1 | | 0.919 (**1.009** extracted) | | met; missed extracted | S, E |
 | Token count error after a reset release at any clock phase, project | ≤ 0.25 | 0.004 | 0.011 | 0.002 | met | E |
-| Trim crosstalk between paths (LSB), project | ≤ 0.1 | 0.17 (13.8 extracted) | 0.096 (21.4 extracted) | 0.19 (15.4 extracted) | pending | C, E |
+| Trim crosstalk between paths (LSB), project | ≤ 0.1 | 0.093 (13.8 extracted) | **0.142** (21.4 extracted) | **0.140** (15.4 extracted) | pending | S, E |
 | Smallest trim step across the major carries (LSB), project | ≥ 0 | 0.25 extracted | **−6.85** extracted | 0.16 extracted | missed at ss_cold extracted, met on the schematic (C) | E, C |
 | Slowest track time constant, bank alone (ns), project | ≤ 0.25 | 0.176 | 0.236 | 0.145 | met | E |
 
@@ -84,7 +85,7 @@ tone to about 24 dB under mismatch.
 On the schematic bank, run C gave delay SNDR of 39.5, 36.8 and 37.1 dB, HD3 of −47.5,
 −49.2 and −49.0 dBc and a gain at 146.875 MHz of −2.95, −3.64 and −2.89 dB at tt, ss_cold
 and ff_hot, with the 2 mA amplifier instead of this commit's. No whole run of this commit's
-schematic circuit was made at ss_cold.
+schematic circuit was made; at ss_cold its delay bench gave delay errors of −0.033 and −0.022 ns, 1.55 ns of latency, 36.8 dB SNDR and −51.4 dBc HD3 (run S).
 
 The flow rows come from the pointer logic alone: 184 cells, 2,337 µm² of cells in a
 6,247 µm² die on sky130hd.
