@@ -84,8 +84,9 @@ tone to about 24 dB under mismatch.
 
 On the schematic bank, run C gave delay SNDR of 39.5, 36.8 and 37.1 dB, HD3 of −47.5,
 −49.2 and −49.0 dBc and a gain at 146.875 MHz of −2.95, −3.64 and −2.89 dB at tt, ss_cold
-and ff_hot, with the 2 mA amplifier instead of this commit's. No whole run of this commit's
-schematic circuit was made; at ss_cold its delay bench gave delay errors of −0.033 and −0.022 ns, 1.55 ns of latency, 36.8 dB SNDR and −51.4 dBc HD3 (run S).
+and ff_hot, with the 2 mA amplifier instead of this commit's. No whole CI run of this commit's
+schematic circuit was made. At ss_cold its delay bench gave delay errors of −0.033 and
+−0.022 ns, 1.55 ns of latency, 36.8 dB of SNDR and −51.4 dBc of HD3 (run S).
 
 The flow rows come from the pointer logic alone: 184 cells, 2,337 µm² of cells in a
 6,247 µm² die on sky130hd.
