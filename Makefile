@@ -33,10 +33,10 @@ pytest:
 	$(PYTHON) -m pytest -q
 
 # Delay at tt: delay errors at codes 8 and 16, latency, SNDR and HD3
-sim: rtl
+sim: rtl extract
 	signoff sim $(CONFIG) delay --corner tt
 
-smoke: rtl
+smoke: rtl extract
 	signoff sim $(CONFIG) smoke --corner tt
 
 # Each block's shortest bench at crossed corners of process, supply, temperature and passives,
@@ -52,7 +52,7 @@ crossed: rtl
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCK_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
 
-signoff: rtl layout
+signoff: rtl extract
 	@mkdir -p build; status=0; pids=""; \
 	for config in $(BLOCK_CONFIGS); do \
 	  signoff run -j 1 $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & \

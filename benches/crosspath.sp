@@ -9,15 +9,15 @@ Trim DAC cross-path bench
 .param grid=11.525n
 
 * Hold the enable latches, which have no reset, and the reset chain in their reset state for
-* the operating point, and seed the bias lines. Left alone, the operating point at ss_cold
-* settles with the clock generator near mid-rail and VG near 1 V. A .nodeset alone is not
-* honoured by the transient's operating point here.
+* the operating point, and seed the bias lines. With device bypass, gmin stepping can end in
+* a false state with the clock generator near mid-rail and IREF near 0 V, which the post
+* script's start check catches.
+.nodeset v(vg)=1.3 v(nbt)=0.65 v(vcas)=0.82
 .ic v(xclk.sr0)=0 v(xclk.sr1)=0 v(xclk.sr2)=0 v(xclk.sr3)=0
 + v(xclk.sr4)=0 v(xclk.sr5)=0 v(xclk.sr6)=0 v(xclk.sr7)=0
 + v(xclk.srb0)=1.7 v(xclk.srb1)=1.7 v(xclk.srb2)=1.7 v(xclk.srb3)=1.7
 + v(xclk.srb4)=1.7 v(xclk.srb5)=1.7 v(xclk.srb6)=1.7 v(xclk.srb7)=1.7
 + v(xclk.rst)=1.7 v(xclk.rsync)=0
-.nodeset v(vg)=1.3 v(nbt)=0.65 v(vcas)=0.82
 
 * Tighten the relative tolerance
 * The row asks for 50 uV on the write bus. At the default reltol of 1e-3 the same run read
@@ -61,46 +61,43 @@ cckbb ckbb 0 140f
 cwfp fp 0 100f
 cwfn fn 0 100f
 
-* Path 0 holds +63 while the others move, with quiet frames before and after, then runs the
-* step codes. Paths 1 to 7 share one magnitude and one sign pin, so they change together
-* between 0, +63 and -63, the worst case for NBT.
-* frame    0   1   2   3   4   5   6   7   8   9  10  11  12  13  14  15  16  17  18  19  20
-* path 0  63  63  63  63  63  63  63  63  63  63  63  62  32  31  16  15   1   0  -1 -31 -32
-* others   0   0   0  63 -63  63   0 -63   0   0   0   0   0   0   0   0   0   0   0   0   0
+* Path 0 runs its step codes first, while its level still drifts after reset, then holds +63.
+* The others move only once path 0 has held +63 for three frames, and quiet frames follow, so
+* the reference line runs through late frames on both sides. Paths 1 to 7 share one
+* magnitude and one sign pin, so they change together between 0, +63 and -63, the worst
+* case for NBT.
+* frame    0   1   2   3   4   5   6   7   8   9  10  11  12  13  14  15  16  17  18  19
+* path 0  32  32  31  16  15   1   0  -1  63  63  63  63  63  63  63  63  63  63  63  63
+* others   0   0   0   0   0   0   0   0   0   0   0  63 -63  63   0 -63   0   0   0   0
 vpath0 path_0 0 pwl(
-+ 0 {vdd} {grid+225n} {vdd} {grid+225.1n} 0 {grid+265n} 0 {grid+265.1n} {vdd}
-+ {grid+285n} {vdd} {grid+285.1n} 0 {grid+305n} 0 {grid+305.1n} {vdd}
-+ {grid+345n} {vdd} {grid+345.1n} 0 {grid+365n} 0 {grid+365.1n} {vdd}
-+ {grid+405n} {vdd} {grid+405.1n} 0)
++ 0 0 {grid+45n} 0 {grid+45.1n} {vdd} {grid+65n} {vdd} {grid+65.1n} 0
++ {grid+85n} 0 {grid+85.1n} {vdd} {grid+125n} {vdd} {grid+125.1n} 0
++ {grid+145n} 0 {grid+145.1n} {vdd})
 vpath1 path_1 0 pwl(
-+ 0 {vdd} {grid+245n} {vdd} {grid+245.1n} 0 {grid+265n} 0 {grid+265.1n} {vdd}
-+ {grid+285n} {vdd} {grid+285.1n} 0 {grid+305n} 0 {grid+305.1n} {vdd}
-+ {grid+325n} {vdd} {grid+325.1n} 0 {grid+385n} 0 {grid+385.1n} {vdd}
-+ {grid+405n} {vdd} {grid+405.1n} 0)
++ 0 0 {grid+45n} 0 {grid+45.1n} {vdd} {grid+65n} {vdd} {grid+65.1n} 0
++ {grid+85n} 0 {grid+85.1n} {vdd} {grid+105n} {vdd} {grid+105.1n} 0
++ {grid+165n} 0 {grid+165.1n} {vdd})
 vpath2 path_2 0 pwl(
-+ 0 {vdd} {grid+245n} {vdd} {grid+245.1n} 0 {grid+265n} 0 {grid+265.1n} {vdd}
-+ {grid+285n} {vdd} {grid+285.1n} 0 {grid+305n} 0 {grid+305.1n} {vdd}
-+ {grid+325n} {vdd} {grid+325.1n} 0 {grid+385n} 0 {grid+385.1n} {vdd}
-+ {grid+405n} {vdd} {grid+405.1n} 0)
++ 0 0 {grid+45n} 0 {grid+45.1n} {vdd} {grid+65n} {vdd} {grid+65.1n} 0
++ {grid+85n} 0 {grid+85.1n} {vdd} {grid+105n} {vdd} {grid+105.1n} 0
++ {grid+165n} 0 {grid+165.1n} {vdd})
 vpath3 path_3 0 pwl(
-+ 0 {vdd} {grid+245n} {vdd} {grid+245.1n} 0 {grid+265n} 0 {grid+265.1n} {vdd}
-+ {grid+285n} {vdd} {grid+285.1n} 0 {grid+305n} 0 {grid+305.1n} {vdd}
-+ {grid+325n} {vdd} {grid+325.1n} 0 {grid+385n} 0 {grid+385.1n} {vdd}
-+ {grid+405n} {vdd} {grid+405.1n} 0)
++ 0 0 {grid+45n} 0 {grid+45.1n} {vdd} {grid+65n} {vdd} {grid+65.1n} 0
++ {grid+85n} 0 {grid+85.1n} {vdd} {grid+105n} {vdd} {grid+105.1n} 0
++ {grid+165n} 0 {grid+165.1n} {vdd})
 vpath4 path_4 0 pwl(
-+ 0 {vdd} {grid+245n} {vdd} {grid+245.1n} 0 {grid+265n} 0 {grid+265.1n} {vdd}
-+ {grid+305n} {vdd} {grid+305.1n} 0 {grid+385n} 0 {grid+385.1n} {vdd}
-+ {grid+405n} {vdd} {grid+405.1n} 0)
++ 0 0 {grid+45n} 0 {grid+45.1n} {vdd} {grid+85n} {vdd} {grid+85.1n} 0
++ {grid+165n} 0 {grid+165.1n} {vdd})
 vpath5 path_5 0 pwl(
-+ 0 {vdd} {grid+265n} {vdd} {grid+265.1n} 0 {grid+405n} 0 {grid+405.1n} {vdd})
++ 0 {vdd} {grid+45n} {vdd} {grid+45.1n} 0 {grid+165n} 0 {grid+165.1n} {vdd})
 vpath6 path_6 0 pwl(
-+ 0 0 {grid+365n} 0 {grid+365.1n} {vdd})
++ 0 0 {grid+145n} 0 {grid+145.1n} {vdd} {grid+165n} {vdd} {grid+165.1n} 0)
 vmagnitude others_magnitude 0 pwl(
-+ 0 0 {grid+65n} 0 {grid+65.1n} {vdd} {grid+125n} {vdd} {grid+125.1n} 0 {grid+145n} 0
-+ {grid+145.1n} {vdd} {grid+165n} {vdd} {grid+165.1n} 0)
++ 0 0 {grid+225n} 0 {grid+225.1n} {vdd} {grid+285n} {vdd} {grid+285.1n} 0
++ {grid+305n} 0 {grid+305.1n} {vdd} {grid+325n} {vdd} {grid+325.1n} 0)
 vsign others_sign 0 pwl(
-+ 0 0 {grid+85n} 0 {grid+85.1n} {vdd} {grid+105n} {vdd} {grid+105.1n} 0 {grid+145n} 0
-+ {grid+145.1n} {vdd} {grid+165n} {vdd} {grid+165.1n} 0)
++ 0 0 {grid+245n} 0 {grid+245.1n} {vdd} {grid+265n} {vdd} {grid+265.1n} 0
++ {grid+305n} 0 {grid+305.1n} {vdd} {grid+325n} {vdd} {grid+325.1n} 0)
 rpath0 path_0 t0_0 1k
 rpath1 path_1 t0_1 1k
 rpath2 path_2 t0_2 1k
@@ -160,10 +157,11 @@ cwn wn vss 40f
 
 .control
 set num_threads=1
-save v(wp0) v(wn0) v(nbt) v(en0) v(p0) v(cka) v(ckb) v(t0_0) v(t0_1) v(t0_2) v(t0_3) v(t0_4) v(t0_5) v(t0_6) v(om) v(os) i(vdd)
+save v(wp0) v(wn0) v(nbt) v(vcas) v(iref) v(en0) v(p0) v(cka) v(ckb) v(t0_0) v(t0_1) v(t0_2) v(t0_3) v(t0_4) v(t0_5) v(t0_6) v(om) v(os) i(vdd)
 tran 50p 432n
+
 set wr_singlescale
 set wr_vecnames
-wrdata crosspath.txt v(wp0) v(wn0) v(nbt) v(en0) v(p0) v(cka) v(ckb) v(t0_0) v(t0_1) v(t0_2) v(t0_3) v(t0_4) v(t0_5) v(t0_6) v(om) v(os)
+wrdata crosspath.txt v(wp0) v(wn0) v(nbt) v(vcas) v(iref) v(en0) v(p0) v(cka) v(ckb) v(t0_0) v(t0_1) v(t0_2) v(t0_3) v(t0_4) v(t0_5) v(t0_6) v(om) v(os)
 .endc
 .end

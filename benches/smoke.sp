@@ -20,10 +20,11 @@ vd3 d3 0 0
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(ckl) v(vdd) i(vdd)
+save v(outp) v(outn) v(ckl) v(vdd) i(vdd) v(iref) v(xdut.nbt) v(xdut.vcas)
 tran 50p 172n
+
 set wr_singlescale
 set wr_vecnames
-wrdata smoke.txt v(outp) v(outn) v(ckl) v(vdd) i(vdd)
+wrdata smoke.txt v(outp) v(outn) v(ckl) v(vdd) i(vdd) v(iref) v(xdut.nbt) v(xdut.vcas)
 .endc
 .end

@@ -158,6 +158,30 @@ Trim short of -50 dBc, second attempt (open)
    final code has the other sign, so a step for each sign is the next attempt. The row
    stays in signoff/pending.
 
+Trim short of -50 dBc, third attempt (open)
+   The bench now trims in two passes. After the first codes, a 145 ns run with the input
+   shorted reads each path's residue from two frames, and each code is moved by its residue
+   over the path's chord step between zero and that code. In sample 1 at tt (``signoff sim
+   signoff/delayline.toml trim --corner tt``, schematic) the first pass already left at most
+   0.39 mV and the second at most 0.52 mV with the input shorted, against 2.3 to 3.6 mV in
+   the second attempt. The spur after trim was still -45.8 dBc (bin 32) from -27.0 dBc,
+   because the 21.875 MHz tone moves the path means by up to 1.12 mV from their shorted
+   values. A trim with the input shorted cannot remove that shift. Its cause (signal-dependent
+   charge injection, or the cell gains acting on the tone) is not separated. Samples 2 and 3
+   of that run started their first-pass runs from a false operating point (see below), and
+   their figures are not the circuit's.
+
+False operating point in the trim runs
+   Two of the three first-pass runs of the trim bench at tt began with IREF at 11 mV, the
+   clock lines near mid-rail, VGO at 1.65 V and the outputs near 70 mV, after the dynamic
+   gmin stepping failed and the true gmin stepping ended in that state. The outputs were
+   still 0.5 V low 135 ns into the run, so the residues read there were wrong by up to
+   4.7 mV. The delay, flatness and settling runs at ss_cold of the CI run of commit 84ba89d,
+   the ones that missed their rows with the extracted bank, started the same way. The same
+   deck started from the true state with the operating point solved without device bypass,
+   and also with bypass and the clock generator's reset chain held by .ic, which the
+   harness now does (see "False operating point at the crossings").
+
 Stage-2 settling row met with the changed bench
    The settling bench now raises its tone over one cycle, runs 35.9375 MHz instead of
    48.4375 MHz and fits 64 samples instead of 128, which takes its run from 722 to 562 ns.
@@ -336,24 +360,51 @@ runs at sf_cold and fs_cold were stopped when memory ran out and have no figures
 False operating point at the crossings
    The figures in brackets come from runs that started from a false operating point: the
    dynamic gmin stepping failed, and true gmin stepping ended at a state with IREF at 3 mV,
-   NBT at 0.35 V, VCAS at 1.02 V and the clock lines at mid-rail (crosspath deck at
-   ff_cold). The follower gates then recover through 100 kΩ and 2 pF, and the smoke run at
-   ff_cold never saw CKL move, which was not explained before the probe was stopped. The
-   startup bench, which ramps the supply, settles within 543 ns at every crossing, so the
-   fault is in how these decks start. Holding RSTN low for 100 ns more took the follower
-   gate error at release from 92 mV to 9 mV in a 160 ns probe at ff_cold, and VCAS needs
-   about 200 ns. The decks also need a check that fails a run whose bias starts far off.
-   This stays in signoff/pending.
+   NBT at 0.35 V, VCAS at 1.02 V and the clock lines at mid-rail. That point meets no node
+   equation (the host's 10 µA into the reference diode goes nowhere), and it comes from the
+   solver with device bypass, not from a second state of the bias loop. With bypass off, the
+   same deck at ff_cold converges by dynamic gmin stepping to IREF 0.827 V, NBT 0.667 V, VCAS
+   0.782 V and the clock lines at the rails. Bypass cannot be turned back on once the
+   operating point is solved: a deck that stopped at 0.1 ns, set the option and resumed took
+   135 s for 30 ns at tt, against 94 s with bypass and 130 s without, so whole runs without
+   it would cost CI about 40 % more time. The crossed-corner runner therefore runs without
+   bypass. The CI decks keep it and hold the clock generator's reset chain and enable
+   latches at their reset levels through the operating point (the harness, and the
+   crosspath deck, which also seeds the bias lines), which gave the true state in the trim
+   deck that had failed. The smoke and crosspath post scripts fail a run whose IREF, NBT or
+   VCAS at 10 ns is more than 10 mV from its settled value, and the trim bench fails a run
+   whose initial solution has IREF or the outputs far off. Without bypass, the smoke and
+   crosspath decks at the five crossings gave:
+
+   ================================  ==========  =======  ==============  =======  =======
+   Figure                            ff_hot_low  ff_cold  ff_slowpassive  sf_cold  fs_cold
+   ================================  ==========  =======  ==============  =======  =======
+   Trim crosstalk (LSB)              0.019       0.010    0.012           0.025    0.030
+   Smallest trim step (LSB)          0.56        0.64     0.65            0.43     0.50
+   Smoke SNDR (dB)                   24.7        35.0     32.2            38.5     38.1
+   Smoke power (mW)                  15.1        20.9     20.6            11.1     13.3
+   ================================  ==========  =======  ==============  =======  =======
+
+   The crosstalk figures come from the reworked bench below, its post script run on the
+   crossed runs' waveforms. The 24.7 dB at ff_hot_low (fast devices at 1.7 V and 85 °C) is
+   the circuit's own. Fitting out a drift and the path offsets leaves 4.5 mV rms of its
+   6.0 mV residual, and its cause is not found, so it stays in signoff/pending. The power at
+   ff_cold and ff_slowpassive is above 20 mW, whose row is at tt.
 
 Trim crosstalk read from a settling reference
-   The crosspath bench draws its reference line through the quiet frames 1, 2, 9 and 10,
-   and frames 1 and 2 still settle after reset, so the drift is read as crosstalk. At
-   ff_hot_low the same deck with the other codes held at 0 showed that the level drifts by
-   0.35 LSB from frame 1 to frame 4 with no disturbance at all, and against that run the
-   true crosstalk is -0.076 LSB when the other paths step to +63 and +0.002 LSB when they
-   step to -63 (frames 3 and 4 only). The 0.17 LSB of the trim_crosstalk row at tt is
-   therefore likely the bench's own. The bench needs quiet frames before the codes move, or
-   a held-codes reference run. This stays in signoff/pending with the row.
+   The crosspath bench drew its reference line through the quiet frames 1, 2, 9 and 10,
+   and frames 1 and 2 still settle after reset, so the drift was read as crosstalk. At
+   ff_hot_low a run with the other codes held at 0 drifted by 0.35 LSB from frame 1 to
+   frame 4. The bench now steps path 0 through its codes first and holds +63 from frame 8.
+   The other codes move in frames 11 to 15, and the reference is a parabola through frames
+   9, 10, 18 and 19, in each of which no other latch has held or taken a new code for three
+   frames. In a run at tt with the other codes held, that reference leaves 0.003 LSB. On
+   the schematic bank the crosstalk is 0.016, 0.040 and 0.013 LSB and the smallest step
+   0.545, 0.402 and 0.648 LSB at tt, ss_cold and ff_hot (``signoff sim``, post script
+   rerun on the same waveforms). While the codes move, VCAS ripples by 1.4 to 1.9 mV and
+   NBT by 0.14 to 0.24 mV. The level in frame 8, the first after path 0 jumps from -1 to
+   +63, falls short by 0.46 LSB at tt and 0.89 LSB at ss_cold, likely incomplete write
+   settling, which matters for a trim that changes codes every frame.
 
 Sampler bank layout
 -------------------
@@ -389,30 +440,43 @@ Extraction too slow for CI
    netlist. The SNDR differs by more than the ±0.7 dB of numerical noise seen in such runs
    (see "Transient tolerance kept at 1"), and the cause is not separated.
 
-Extracted bank fails the delay row at ss_cold (open)
+Extracted bank fails the delay row at ss_cold
    The clean-clone CI run of commit 84ba89d simulated every whole-circuit bench with the
-   merged extraction. At tt and ff_hot the delay bench gave 39.3 and 39.4 dB SNDR and HD3
-   of -46.8 and -49.9 dBc, but at ss_cold the SNDR fell to 20.4 dB against 30 dB (SFDR
-   25.5 dB). A fit of each path in the code-1 window of that run shows, without mismatch,
-   path offsets from -13.9 to +12.5 mV, gains within ±2.7 % and sampling times within ±124
-   ps at ss_cold, against ±0.8 mV, ±0.6 % and ±30 ps at tt, and an output amplitude of
-   257 mV against 175 mV. The bank's own track time constant at ss_cold is 0.236 ns, within
-   its 0.25 ns row. Whether Magic's wiring, the grounding of the small couplings or a bias
-   point at 1.7 V and -40 °C is the cause was not found, so the binding rows still simulate
-   the schematic bank. Its wire estimates (100 fF on each input run, 40 fF on each code
-   latch clock) now sit in the top level, because the bank's netlist is the LVS reference
-   and may hold no ideal element; the 5 fF estimate on each hold node is gone, against the
-   65 fF that the extraction finds there.
+   merged extraction. At tt and ff_hot the delay bench gave 39.3 and 39.4 dB SNDR, but at
+   ss_cold 20.4 dB against 30 dB, with path offsets from -13.9 to +12.5 mV, gains within
+   ±2.7 % and sampling times within ±124 ps without mismatch, and the flatness and
+   settling rows missed there too. The same delay run rebuilt in that configuration gave
+   39.7 dB, and a block bench of the bank with its bias, input buffer and phases
+   (benches/bank_paths.sp, run by ``python3 scripts/bank_paths.py``) gives the same path
+   figures for the schematic and the extracted bank at ss_cold, within ±0.5 mV, ±1 % and
+   ±40 ps. The logs of the three failed runs show that each started from the false
+   operating point described under "False operating point in the trim runs", so the layout
+   was not the cause. With the shielded bank below, the delay bench at ss_cold gives
+   41.2 dB SNDR, -48.2 dBc HD3 and delay errors of -0.001 and -0.004 ns (``signoff sim
+   signoff/delayline.toml delay --corner ss_cold``, extracted). The binding rows now
+   simulate the merged extraction. The top-level wire estimates stay in, for the wiring
+   between the blocks, so the input runs and latch clocks are counted twice.
 
 Trim pins coupled onto NBT in the drawn bank (open)
-   In the same run the crosspath bench, with the extracted bank, read 13.8 LSB of crosstalk
-   at tt and 15.4 LSB at ff_hot, with 53 mV of ripple on NBT, against 0.17 LSB and 0.35 mV
-   on the schematic. The extraction couples NBT to each path's sign pin by about 10 fF, to
-   VCAS by 235 fF and to INN by 35 fF. The bench toggles the sign pins of seven paths at
-   once, which with about 4.6 pF on NBT would give a kick of roughly 27 mV. The NBT and VCAS
-   spines need a shield or more space from the trim pins before the drawn bank can carry
-   the trim rows. The stage-2 settling row also read 1.009 % at ss_cold with the extracted
-   bank, against 1 %.
+   The crosspath bench with the first extracted bank read 13.8 LSB of crosstalk at tt and
+   15.4 LSB at ff_hot, with 53 mV of ripple on NBT, against 0.17 LSB and 0.35 mV on the
+   schematic. The extraction coupled NBT to each path's sign pin by 9.9 fF, to VCAS by
+   235 fF and to INN by 35 fF. Grounded metal3 tracks now run on both sides of NBT and
+   below VCAS in every path, and two grounded metal4 spines stand beside the NBT spine.
+   NBT now couples 0.09 fF to each trim pin, 2.8 fF to VCAS and under 0.7 fF to the inputs,
+   and VCAS 0.36 fF to each write bus (19 fF before), at the cost of 0.5 pF more on NBT and
+   0.4 pF on VCAS and 3.6 % more area. The bench then read 3.86 LSB at tt with 8.6 mV on
+   NBT. What remains comes from the DAC's own wiring: each sink drain couples about 2.7 fF
+   onto NBT, the cascode drains couple 3 fF to the sink drains, which bypasses the
+   cascodes, and the latch outputs couple 6 to 7 fF to the DAC and dump nodes. Moving NBT
+   and VCAS to the bottom of the channel and splitting the latch tracks from the DAC gave
+   3.82 LSB, so it was not kept.
+
+Stale cells in an incremental layout build
+   A ``make layout`` after a change to the script shorted VDD, VSS and the inputs together,
+   because Magic reloaded the saved cells of the last build and painted over them. The
+   script now deletes build/layout/*.mag before it draws. A clean build, as in CI, was not
+   affected.
 
 Front end and bias
 ------------------

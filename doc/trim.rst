@@ -33,10 +33,18 @@ The trim is found from the output alone, with the input shorted:
    Two frames later, each path's output is compared with the output of the same cell 16
    frames earlier, at zero codes, so the cell offsets cancel and two frames are enough. The
    step is fitted to the change that this known pattern made.
-3. The final codes are the untrimmed offsets divided by each path's own step, its change
-   over its calibration code, rounded. The gains and DACs of the paths differ by several
-   percent, so one common step would leave a path with a large offset a large residue.
-4. The result is checked with the input still shorted at the final codes, so that the
+3. The first-pass codes are the untrimmed offsets divided by each path's own step, its
+   change over its calibration code, rounded. The gains and DACs of the paths differ by
+   several percent, so one common step would leave a path with a large offset a large
+   residue.
+4. A short run with the input shorted at the first-pass codes reads each path's residue
+   from two frames, compared with the same cells at zero codes. The step of a path is not
+   the same for both signs and every code, because the trim current is sunk from one side
+   of the buffer, whose output resistance differs between the sides, and because the bits
+   of the DAC do not match exactly. Each code is therefore moved by its residue over the
+   mean step between zero and that code (its chord), and a path whose first code is under
+   8 keeps its calibration step.
+5. The result is checked with the input still shorted at the final codes, so that the
    residue is seen apart from any shift of the path means that a signal causes. Four
    frames are compared with the same cells at zero codes, and the change is added to the
    untrimmed offsets.
@@ -44,8 +52,9 @@ The trim is found from the output alone, with the input shorted:
 A common step is fitted to all eight changes as a check. The fit fails when its rms
 residual exceeds a fifth of the fitted change, or when the fitted step differs from the
 nominal one in sign or by more than a factor of 2. A path's own step must agree with the
-common one in sign and within a factor of 1.5. A path that needs
-more than ±63 is clipped at the end of the range and reported.
+common one in sign and within a factor of 1.5. A chord that disagrees with its path's own
+step by more than that is reported, and the second pass takes the step instead. A path that
+needs more than ±63 is clipped at the end of the range and reported.
 
 The offsets of the individual read inverters within a path repeat only every 128 samples.
 They do not reach the Fs/8 bins, and a per-path trim cannot remove them. They remain as a
@@ -58,7 +67,7 @@ The bench runs the procedure on the whole circuit as transistors, with the point
 Icarus, at code 1. It is a command bench that signoff runs once for each mismatch sample
 (three samples at tt). ngspice draws the mismatch device by device in netlist order, so
 every run of one netlist with one seed gets the same offsets. The bench splits each sample
-into four runs of one deck, which differ only in their ``.param`` lines (the input tone, the
+into five runs of one deck, which differ only in their ``.param`` lines (the input tone, the
 trim pins and the time at which the pins change) and in their ``.control`` blocks (the run
 length and the pin checks). It checks that before each run starts.
 
@@ -68,8 +77,10 @@ Segment  Input                       Codes               Used for
 1        shorted (both sides 0.9 V)  zero, then ±16      untrimmed path offsets, path steps
 2        21.875 MHz tone             zero                untrimmed Fs/8 spur, gain, model
                                                          agreement
-3        21.875 MHz tone             final codes         Fs/8 spur and SNDR after trim
-4        shorted, then 46.875 MHz    final codes         residue after trim (four frames),
+3        shorted (both sides 0.9 V)  first-pass codes    residue of the first pass (two
+                                                         frames)
+4        21.875 MHz tone             final codes         Fs/8 spur and SNDR after trim
+5        shorted, then 46.875 MHz    final codes         residue after trim (four frames),
          tone                                            then SFDR after trim
 =======  ==========================  ==================  =====================================
 
@@ -77,19 +88,20 @@ The tones are 100 mV peak differential through the 50 Ω source resistors of the
 They start 20 ns into the run, after reset has been released, and rise linearly over their
 first cycle, which cancels the first-order transient of the input and output coupling
 capacitors. Each segment simulates 425 ns and takes 128 output samples, one per 2.5 ns
-slot, from two frames after VALID rises. Segment 1 runs 505 ns. Segment 4 holds its input
+slot, from two frames after VALID rises. Segment 1 runs 505 ns and segment 3 145 ns.
+Segment 5 holds its input
 shorted for the first four frames of samples, starts its tone at 160 ns and takes its
 window from 205 ns, so it runs 525 ns. The 128 samples hold whole cycles of
 both tones (bins 7 and 15), so a tone averages out of each path's mean. In segment 1 the
 pins move to the calibration codes at 420 ns, just after the window at zero codes ends, and
 the calibration samples start at 460 ns.
 
-Segments 1 and 2 run together, then segments 3 and 4. Each process runs on one thread,
+Segments 1 and 2 run together, then segment 3 alone, then segments 4 and 5. Each process runs on one thread,
 with the KLU solver that the harness selects and the device bypass of the configuration, and
 holds about 2 GB. With three samples side by side a trim bench runs six ngspice processes
 at once.
 
-The residue takes four of the 16 cells of each path. Each sample of those frames is
+The residue after trim takes four of the 16 cells of each path, that of the first pass two. Each sample of those frames is
 compared with the sample at the same instant of segment 1, which read the same cell at zero
 codes, so the cell offsets cancel. What remains is the spread of the read gain between
 cells times the code's change, about 0.1 to 0.2 mV for the largest codes.
@@ -103,7 +115,7 @@ Draw comparison
 
 Runs of a sample with equal codes must show the same path offsets, apart from what a signal
 does to the path means. The bench compares four pairs: segments 1 and 2 (zero codes), the
-shorted residue and segment 3, the residue and segment 4, and segments 3 and 4 (final
+shorted residue and segment 4, the residue and segment 5, and segments 4 and 5 (final
 codes). For each pair it prints the shift of every path and
 whether the largest shift stays within the draw tolerance, a quarter of the rms untrimmed
 offset or 1 mV where that is larger. Independent draws differ by about 1.4 times the rms
@@ -142,10 +154,11 @@ Results
 
 As it runs, the bench prints each segment as it starts and ends, the time at which VALID
 rose, the spectrum figures of every tone segment, the calibration change of each path, the
-nominal and common steps and each path's own step, the four draw comparisons, and one line
-for each path. The path line gives the untrimmed offset, the calibration code and the
-change that it made, the final code, and the residue predicted from its own step, measured
-shorted at the start of segment 4 and measured with the tone in segment 3. Offsets are at
+nominal and common steps, each path's own step and its chord, the four draw comparisons,
+and one line for each path. The path line gives the untrimmed offset, the calibration code
+and the change that it made, the first-pass code and its residue, the final code, and the
+final residue predicted from the chord, measured shorted at the start of segment 5 and
+measured with the tone in segment 4. Offsets are at
 the differential output, in mV. Any path at the end of its range is named. The last
 progress line gives the CPU time of the ngspice runs per simulated nanosecond.
 
@@ -154,13 +167,13 @@ The figures come last:
 ======================  =======  ===================================================  ===========
 Figure                  Segment  Meaning                                              Limit
 ======================  =======  ===================================================  ===========
-``spur_dbc``            3        largest Fs/8 spur after trim                         at most -50
+``spur_dbc``            4        largest Fs/8 spur after trim                         at most -50
 ``untrimmed_spur_dbc``  2        largest Fs/8 spur before trim                        printed
-``sfdr_db``             4        SFDR after trim                                      at least 50
+``sfdr_db``             5        SFDR after trim                                      at least 50
 ``model_error_db``      1, 2     model Fs/8 spur less the transistors', before trim   within ±3
-``trimmed_sndr_db``     3        SNDR after trim under mismatch                       at least 30
+``trimmed_sndr_db``     4        SNDR after trim under mismatch                       at least 30
 ``paths_at_limit``      final    paths whose code is at -63 or +63                    printed
-``residue_rms_mv``      1, 4     rms path offset after trim, input shorted            printed
+``residue_rms_mv``      1, 5     rms path offset after trim, input shorted            printed
 ``tone_shift_mv``       all      largest path shift between runs of equal codes       printed
 ``draw_misses``         all      pairs whose shift exceeds the draw tolerance         0
 ======================  =======  ===================================================  ===========
@@ -172,5 +185,6 @@ offsets and the segment 2 carrier amplitude. ``sfdr_db`` is a stretch row. The l
 
 The bench exits with an error, and prints no figures, when an ngspice run fails, a trim pin
 is not at the level of its code early in the run or at its end, VALID rises too late for
-128 samples, the window at zero codes runs past the code change, or the step fit fails.
+128 samples, the window at zero codes runs past the code change, the step fit fails, or a
+run's initial solution has IREF or the outputs far off (a false operating point).
 The log of the failing run is named in the message.

@@ -3,6 +3,10 @@
 file mkdir build/layout
 cd build/layout
 
+# Remove the cells of an earlier run
+# Magic loads a saved cell of the same name and paints over it, so stale tracks would stay.
+file delete {*}[glob -nocomplain *.mag]
+
 # Convert internal units to microns
 # Every coordinate in this script is in Magic's internal unit of 5 nm.
 proc um {value} { return [format %.3fum [expr {$value / 200.0}]] }
@@ -189,12 +193,13 @@ proc path_devices {} {
 }
 
 set ports {INP INN P PB EN ENB CK CKB B0 B1 B2 B3 B4 B5 B6 NBT VCAS WP WN VDD VSS}
+set shields {S0 S1 S2}
 
 # Draw the unit path
 # It is one row of devices, the hold capacitors above its right end, and a channel of metal3
 # tracks below it, one track a net. Every terminal drops on metal2 (capacitors on metal4).
 proc draw_path {} {
-    global geometry ports tracky pathright half
+    global geometry ports shields tracky pathright half
     set gap 300
     set space 90
     set terminals {}
@@ -254,11 +259,20 @@ proc draw_path {} {
     }
 
     # Assign one track a net, ports first
-    set nets $ports
+    # Grounded tracks S0 to S2 shield NBT and VCAS from the sign pin above and the write bus
+    # below, each of which would otherwise couple 10 to 30 fF a path onto the bias lines.
+    set nets {}
+    foreach net $ports {
+        if {$net eq "NBT"} { lappend nets S0 }
+        lappend nets $net
+        if {$net eq "NBT"} { lappend nets S1 }
+        if {$net eq "VCAS"} { lappend nets S2 }
+    }
     foreach terminal $terminals {
         set net [lindex $terminal 0]
         if {$net ni $nets} { lappend nets $net }
     }
+    set leftmost [expr {[tcl::mathfunc::min {*}[lmap terminal $terminals {lindex $terminal 1}]] - 60}]
     set y -400
     set pathright [expr {$rowright + 400}]
     foreach net $nets {
@@ -286,6 +300,10 @@ proc draw_path {} {
                 rect via3 [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
             }
         }
+        if {$net in $shields} {
+            rect metal3 $leftmost [expr {$y - $half($net)}] $pathright [expr {$y + $half($net)}]
+            continue
+        }
         set xs [lsort -integer $xs]
         set left [expr {[lindex $xs 0] - 60}]
         set right [expr {$net in $ports ? $pathright : [lindex $xs end] + 60}]
@@ -306,10 +324,18 @@ load sampler_bank
 set pathpitch [expr {$py2 - $py1 + 400}]
 
 # Place the spines right of the paths
-set shared {INP INN NBT VCAS VDD VSS CKA CKAB CKB CKBB}
+# A grounded spine stands on each side of NBT, because side by side with INN and VCAS over
+# the whole stack it picked up 35 fF and 235 fF from them.
+set shared {INP INN - NBT - VCAS VDD VSS CKA CKAB CKB CKBB}
 set spinex [dict create]
+set shieldx {}
 set x [expr {$pathright + 400}]
 foreach net $shared {
+    if {$net eq "-"} {
+        lappend shieldx $x
+        incr x 400
+        continue
+    }
     if {$net in {VDD VSS}} { incr x 240 }
     dict set spinex $net $x
     incr x [expr {$net in {VDD VSS} ? 640 : 400}]
@@ -325,6 +351,7 @@ proc port_name {net path} {
         {^(P|EN|WP|WN)$} { return $net$path }
         {^CK$} { return [expr {$path < 4 ? "CKA" : "CKB"}] }
         {^CKB$} { return [expr {$path < 4 ? "CKAB" : "CKBB"}] }
+        {^S\d$} { return VSS }
     }
     return $net
 }
@@ -338,11 +365,12 @@ proc pin {name layer x1 y1 x2 y2} {
 }
 
 set spinebottom {}
+set shieldbottom 0
 foreach path $order row {0 1 2 3 4 5 6 7} {
     set oy [expr {-$row * $pathpitch}]
     box 0 0 0 0
     getcell sampler_path child 0 0 parent 0um [um $oy]
-    foreach net $ports {
+    foreach net [concat $ports $shields] {
         set name [port_name $net $path]
         set y [expr {$oy + $tracky($net)}]
         if {[dict exists $spinex $name]} {
@@ -354,6 +382,13 @@ foreach path $order row {0 1 2 3 4 5 6 7} {
             rect via3 [expr {$x - $cut}] [expr {$y - $cut}] [expr {$x + $cut}] [expr {$y + $cut}]
             if {![dict exists $spinebottom $name] || $y < [dict get $spinebottom $name]} {
                 dict set spinebottom $name $y
+            }
+            if {$net in $shields} {
+                set shieldbottom [expr {min($shieldbottom, $y)}]
+                foreach sx $shieldx {
+                    rect metal3 [expr {$sx - 60}] [expr {$y - 60}] [expr {$sx + 60}] [expr {$y + 60}]
+                    rect via3 [expr {$sx - 32}] [expr {$y - 32}] [expr {$sx + 32}] [expr {$y + 32}]
+                }
             }
         } else {
             rect metal3 [expr {$pathright - 60}] [expr {$y - 40}] [expr {$edge - 80}] [expr {$y + 40}]
@@ -367,6 +402,11 @@ dict for {name x} $spinex {
     set width [expr {$name in {VDD VSS} ? 300 : 60}]
     rect metal4 [expr {$x - $width}] [expr {[dict get $spinebottom $name] - 60}] [expr {$x + $width}] [expr {$banktop - 80}]
     pin $name metal4 [expr {$x - $width}] [expr {$banktop - 80}] [expr {$x + $width}] $banktop
+}
+
+# Draw the shield spines, tied to VSS through the shield tracks of every path
+foreach x $shieldx {
+    rect metal4 [expr {$x - 60}] [expr {$shieldbottom - 60}] [expr {$x + 60}] [expr {$banktop - 80}]
 }
 
 # Write the bank

@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -15,6 +16,10 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "delayline.toml"
 OUTPUT = ROOT / "build" / "crossed"
 JOBS = 3
+
+# Whole-circuit benches hold about 2 GB each, so only one runs at a time
+WHOLE_CIRCUIT = {"smoke"}
+WHOLE_CIRCUIT_SLOT = threading.Semaphore(1)
 
 # Process, supply, temperature and passives of every crossing
 CROSSINGS = {
@@ -45,8 +50,9 @@ SHOWN = {
                  "track_tau_ns", "buffer_hd3_dbc", "amp_current_ma", "amp_out_v", "amp_gain",
                  "amp_pole_mhz", "amp_source_bw_mhz", "amp_hd3_dbc", "amp_mid_hd3_dbc",
                  "amp_large_hd3_dbc", "amp_saturation_margin_v"],
-    "crosspath": ["lsb_mv", "nbt_ripple_mv"],
-    "smoke": ["gain_db"],
+    "crosspath": ["lsb_mv", "nbt_ripple_mv", "reference_scatter_lsb", "start_iref_mv",
+                  "start_nbt_mv", "start_vcas_mv"],
+    "smoke": ["gain_db", "start_iref_mv", "start_nbt_mv", "start_vcas_mv"],
     "resetsweep": [],
 }
 
@@ -296,6 +302,17 @@ def expected_figures(bench, rows):
     return names
 
 
+def crossing_options(config):
+    """The configuration's simulator options without device bypass.
+
+    With bypass, gmin stepping ends in a false operating point at several crossings. These
+    runs are outside CI, so they take the 40 % more time of a run without it.
+    """
+    options = config.get("spice", {}).get("options", "")
+    return " ".join(option for option in options.split()
+                    if not option.lower().startswith("bypass="))
+
+
 def run_bench(config, rows, crossing, corner, bench):
     """Write the deck of one bench at one crossing, simulate it and read its figures."""
     result = Result(crossing, bench)
@@ -307,7 +324,7 @@ def run_bench(config, rows, crossing, corner, bench):
         return result
     try:
         deck, post, cells, minutes = bench_plan(config, bench)
-        header = model_header(process, vdd, temp, passives, config["spice"].get("options", ""))
+        header = model_header(process, vdd, temp, passives, crossing_options(config))
         (folder / "cells.spice").write_text(cells_netlist(cells))
         (folder / "run.sp").write_text(header + deck_body(ROOT / deck, cells))
         (folder / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
@@ -315,7 +332,10 @@ def run_bench(config, rows, crossing, corner, bench):
         result.failures.append(f"deck not written: {error}")
         return result
 
-    # Simulate
+    # Simulate, one whole-circuit run at a time
+    slot = WHOLE_CIRCUIT_SLOT if bench in WHOLE_CIRCUIT else None
+    if slot:
+        slot.acquire()
     print(f"{crossing} {bench}: ngspice started", flush=True)
     log = folder / "run.log"
     try:
@@ -326,6 +346,9 @@ def run_bench(config, rows, crossing, corner, bench):
     except subprocess.TimeoutExpired:
         result.failures.append(f"ngspice ran over {2 * minutes} minutes")
         return result
+    finally:
+        if slot:
+            slot.release()
     if status != 0:
         result.failures.append(f"ngspice exited with {status}")
     text = log.read_text(errors="replace")

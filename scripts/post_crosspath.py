@@ -7,8 +7,11 @@ from sugarcap.frames import rising_edges
 from sugarcap.measure import MeasureError
 from sugarcap.wave import read_wrdata
 
+from scripts.post_smoke import check_start, fail_far_start, start_errors
+
 PATH_PINS = [f"v(t0_{bit})" for bit in range(7)]
 OTHER_PINS = ["v(om)", "v(os)"]
+BIAS_LINES = {"iref": "v(iref)", "nbt": "v(nbt)", "vcas": "v(vcas)"}
 VECTORS = ["v(wp0)", "v(wn0)", "v(nbt)", "v(en0)", *PATH_PINS, *OTHER_PINS]
 
 # The level is the bus average over the last 0.5 ns before EN0 falls, 0.1 ns clear of the edge
@@ -17,9 +20,10 @@ LEVEL_SPAN = (0.6e-9, 0.1e-9)
 # The first window follows the operating point, not a write, so it is left out
 FIRST_WINDOW = 1
 
-# Frames for which the other paths' pins must have been at 0, so that group A and group B
-# both hold 0 in the frame
-QUIET_FRAMES = 2
+# Frames for which the other paths' pins must have been at 0. Two would leave both groups
+# at 0 in the frame, but group B still takes its last change at the start of the second, so
+# a third is needed for a frame in which no latch has moved.
+QUIET_FRAMES = 3
 
 
 def decode(bits):
@@ -71,7 +75,7 @@ def frame_table(data, vdd):
 
 
 def quiet_frames(others):
-    """True for frames whose group A and group B latches have held 0 for QUIET_FRAMES frames.
+    """True for frames in which no other path's latch holds or takes a code other than 0.
 
     The other paths start from 0 at the operating point, so the first frames are quiet
     if no code has moved yet.
@@ -84,7 +88,8 @@ def quiet_frames(others):
 
 
 def crosstalk(codes, others, levels):
-    """Shift of path 0 in LSB, the LSB (signed level change per code) and the smallest step in LSB."""
+    """Shift of path 0 in LSB, the LSB (signed level change per code), the smallest step in
+    LSB and the scatter of the reference frames about their parabola in LSB."""
     codes = np.asarray(codes)
     others = np.asarray(others)
     levels = np.asarray(levels, dtype=float)
@@ -93,9 +98,10 @@ def crosstalk(codes, others, levels):
     if not np.all(np.isfinite(levels)):
         raise MeasureError("levels hold NaN or infinite values")
 
-    # Drop the first window once the history of the other codes is known
+    # Drop the first window once the history of the codes is known
     quiet = quiet_frames(others)[FIRST_WINDOW:]
     disturbed = ((others != 0) | np.concatenate([[False], others[:-1] != 0]))[FIRST_WINDOW:]
+    steady = np.concatenate([[False], codes[1:] == codes[:-1]])[FIRST_WINDOW:]
     codes, others, levels = codes[FIRST_WINDOW:], others[FIRST_WINDOW:], levels[FIRST_WINDOW:]
 
     # Find the fixed code held while the others move
@@ -103,12 +109,15 @@ def crosstalk(codes, others, levels):
     if len(fixed) != 1:
         raise MeasureError(f"path 0 must hold one code while the others move, got {sorted(fixed)}")
     fixed = fixed.pop()
-    reference = quiet & (codes == fixed)
+
+    # Take reference frames only where path 0 held the fixed code in the frame before too,
+    # so that its own code change is not in them
+    reference = quiet & steady & (codes == fixed)
     moved = np.nonzero(disturbed)[0]
     before = reference & (np.arange(codes.size) < moved[0])
     after = reference & (np.arange(codes.size) > moved[-1])
-    if not before.any() or not after.any():
-        raise MeasureError("the fixed code needs quiet frames both before and after the others move")
+    if before.sum() < 2 or after.sum() < 2:
+        raise MeasureError("the fixed code needs two quiet frames both before and after the others move")
 
     # Fit the LSB from the quiet frames
     steps = sorted(set(codes[quiet].tolist()))
@@ -125,24 +134,33 @@ def crosstalk(codes, others, levels):
         raise MeasureError("no two adjacent codes among the quiet frames")
     min_step = min((means[upper] - means[lower]) / lsb for lower, upper in pairs)
 
-    # Take the largest move at the fixed code from a line through the quiet frames around the
-    # moves, which removes the slow settling of the input coupling after reset
+    # Take the largest move at the fixed code from a parabola through the reference frames,
+    # which removes the slow drift that remains after reset. A line left 0.025 LSB of that
+    # drift's curvature in a run at tt with the other codes held, a parabola 0.003 LSB.
     frames = np.arange(codes.size)
-    quiet_fixed = before | after
-    slope, offset = np.polyfit(frames[quiet_fixed], levels[quiet_fixed], 1)
+    drift = np.polyfit(frames[before | after], levels[before | after], 2)
+    residue = (levels - np.polyval(drift, frames)) / abs(lsb)
     span = (frames >= frames[before][0]) & (frames <= frames[after][-1]) & (codes == fixed)
-    shift = np.max(np.abs(levels[span] - (offset + slope * frames[span]))) / abs(lsb)
-    return shift, lsb, min_step
+    shift = np.max(np.abs(residue[span]))
+    scatter = np.max(np.abs(residue[before | after]))
+    return shift, lsb, min_step, scatter
 
 
 def main():
     vdd = corner_vdd()
-    data = read_wrdata(run_file("crosspath.txt"), VECTORS)
+    data = read_wrdata(run_file("crosspath.txt"), VECTORS + ["v(vcas)", "v(iref)"])
+
+    # Check the bias at the start
+    print("crosspath: checking the bias lines after reset", flush=True)
+    lines = {name: data[vector] for name, vector in BIAS_LINES.items()}
+    far = check_start(start_errors(data["time"], lines))
+
+    # Read path 0's level in every frame
     codes, others, levels, windows = frame_table(data, vdd)
     for frame, (code, other, level) in enumerate(zip(codes, others, levels)):
         print(f"crosspath: frame {frame} path 0 code {code:+d}, others {other:+d}, "
               f"level {level * 1e3:.4f} mV", flush=True)
-    shift, lsb, min_step = crosstalk(codes, others, levels)
+    shift, lsb, min_step, scatter = crosstalk(codes, others, levels)
 
     # Take the NBT ripple over the measured frames
     t = data["time"]
@@ -150,8 +168,10 @@ def main():
     ripple = np.ptp(data["v(nbt)"][span])
     report("lsb_mv", abs(lsb) * 1e3)
     report("nbt_ripple_mv", ripple * 1e3)
+    report("reference_scatter_lsb", scatter)
     report("shift_lsb", shift)
     report("min_step_lsb", min_step)
+    fail_far_start(far)
 
 
 if __name__ == "__main__":

@@ -16,7 +16,8 @@ sys.path.insert(0, str(ROOT))
 from sugarcap import trimbench
 from sugarcap.bench import INPUT_AMPLITUDE, corner_vdd, load, output_samples, report
 from sugarcap.measure import MeasureError, spectrum
-from sugarcap.trim import CODE_LIMIT, PATHS, TrimError, calibration_codes, trim
+from sugarcap.trim import (CODE_LIMIT, PATHS, TrimError, calibration_codes, chord_steps,
+                           second_pass, trim)
 from sugarcap.wave import WaveError
 
 LOW_TONE = 21.875e6
@@ -52,6 +53,7 @@ class Segment:
     stop: float = trimbench.STOP
     tone_on: float = trimbench.TONE_ON
     window_from: float = None
+    window: int = trimbench.SAMPLES
 
 
 @dataclass
@@ -157,6 +159,7 @@ class Bench:
             first = errors[0] if errors else "no message"
             raise trimbench.TrimBenchError(
                 f"{name}: ngspice exited with {exit_code} ({first}); see {folder / 'ngspice.log'}")
+        trimbench.check_start(text, self.vdd)
         if "transient op" in text.lower():
             say(f"{name}: the operating point converged only through the transient fallback")
 
@@ -174,12 +177,16 @@ class Bench:
         valid = trimbench.valid_from(data["time"], data["v(valid)"], self.vdd / 2)
         instants, values, paths = output_samples(data, self.vdd, valid + SETTLE, segment.stop)
         first = 0 if segment.window_from is None else int(np.searchsorted(instants, segment.window_from))
-        if instants.size < first + trimbench.SAMPLES:
+        if instants.size < first + segment.window:
             raise trimbench.TrimBenchError(
                 f"{name}: VALID rose at {valid * 1e9:.1f} ns, which leaves {instants.size - first} "
-                f"samples in the window before the end of the run, not {trimbench.SAMPLES}")
-        window = values[first:first + trimbench.SAMPLES]
-        offsets = trimbench.window_offsets(window, paths[first:first + trimbench.SAMPLES])
+                f"samples in the window before the end of the run, not {segment.window}")
+        window = values[first:first + segment.window]
+
+        # Take offsets from whole windows only; a short run serves the paired residue alone
+        offsets = None
+        if segment.window == trimbench.SAMPLES:
+            offsets = trimbench.window_offsets(window, paths[first:first + segment.window])
         say(f"{name}: VALID at {valid * 1e9:.1f} ns, window from {instants[first] * 1e9:.1f} ns, "
             f"mean output {np.mean(window) * 1e3:+.2f} mV")
         if segment.later is not None and instants[trimbench.SAMPLES - 1] > trimbench.CODE_SWITCH + 5e-9:
@@ -215,13 +222,12 @@ def compare(label, first, second, tolerance):
     return verdict == "within", largest
 
 
-def residue_offsets(shorted, late):
-    """Path offsets at the final codes, input shorted, from the first frames of the late segment.
+def residue_offsets(shorted, late, count):
+    """Path offsets at a segment's codes, input shorted, from its first count samples.
 
     Each of its samples is compared with the zero-code sample of the shorted run at the same
     instant, which read the same cell, and the change is added to the untrimmed offsets.
     """
-    count = trimbench.RESIDUE_SAMPLES
     if shorted.instants.size < count or late.instants.size < count:
         raise trimbench.TrimBenchError("too few samples for the residue frames")
     if (np.max(np.abs(shorted.instants[:count] - late.instants[:count])) > 1e-12
@@ -252,18 +258,31 @@ def main():
     guess = trimbench.nominal_step(NOMINAL_GAIN * INPUT_AMPLITUDE, INPUT_AMPLITUDE)
     say(f"nominal step {guess * 1e3:+.3f} mV per code at a gain of {NOMINAL_GAIN}")
     result = trim(shorted.offsets, shorted.offsets + change, calibration, guess)
-    final, steps, at_limit = result.codes, result.steps, result.at_limit
+    first, steps = result.codes, result.steps
     say(f"fitted common step {result.step * 1e3:+.3f} mV per code, path steps (mV) "
         f"{' '.join(f'{value * 1e3:+.3f}' for value in steps)}")
+
+    # Read the residue of the first-pass codes with the input shorted, and move each code by
+    # its residue over the mean step that the path showed between zero and that code
+    refine, = bench.run(
+        Segment(3, "shorted input at the first-pass codes", 0.0, LOW_TONE, first,
+                stop=trimbench.REFINE_STOP, window=trimbench.REFINE_SAMPLES))
+    first_residue = residue_offsets(shorted, refine, trimbench.REFINE_SAMPLES)
+    chords, rejected = chord_steps(shorted.offsets, first_residue, first, steps)
+    final, at_limit = second_pass(first, first_residue, chords)
+    say(f"chord steps (mV) {' '.join(f'{value * 1e3:+.3f}' for value in chords)}")
+    for path in rejected:
+        say(f"path {path}: its chord disagrees with its calibration step by more than a factor "
+            f"of 1.5, so the second pass takes the calibration step")
 
     # Measure the trimmed tones; the second one starts late, after four frames that read the
     # residue with the input shorted
     low, high = bench.run(
-        Segment(3, "trimmed 21.875 MHz tone", INPUT_AMPLITUDE / 2, LOW_TONE, final, LOW_BIN),
-        Segment(4, "shorted input at the final codes, then the trimmed 46.875 MHz tone",
+        Segment(4, "trimmed 21.875 MHz tone", INPUT_AMPLITUDE / 2, LOW_TONE, final, LOW_BIN),
+        Segment(5, "shorted input at the final codes, then the trimmed 46.875 MHz tone",
                 INPUT_AMPLITUDE / 2, HIGH_TONE, final, HIGH_BIN, stop=trimbench.LATE_STOP,
                 tone_on=trimbench.LATE_TONE_ON, window_from=trimbench.LATE_WINDOW))
-    residue = residue_offsets(shorted, high)
+    residue = residue_offsets(shorted, high, trimbench.RESIDUE_SAMPLES)
     amplitude = trimbench.carrier_amplitude(untrimmed.figures)
     say(f"gain {amplitude / INPUT_AMPLITUDE:.3f}")
 
@@ -279,20 +298,22 @@ def main():
     shift = max(largest for _, largest in checks)
 
     # Print each path
-    predicted = trimbench.predicted_residuals(shorted.offsets, final, steps)
+    predicted = trimbench.predicted_residuals(first_residue, final - first, chords)
     for path in range(PATHS):
         say(f"path {path}: offset {shorted.offsets[path] * 1e3:+.2f} mV, "
             f"code {calibration[path]:+d} moved it by {change[path] * 1e3:+.2f} mV, "
-            f"code {final[path]:+d}, residue {predicted[path] * 1e3:+.2f} mV predicted, "
+            f"first code {first[path]:+d} left {first_residue[path] * 1e3:+.2f} mV, "
+            f"final code {final[path]:+d}, residue {predicted[path] * 1e3:+.2f} mV predicted, "
             f"{residue[path] * 1e3:+.2f} mV shorted, {low.offsets[path] * 1e3:+.2f} mV "
             f"with the 21.875 MHz tone")
     for path in at_limit:
-        needed = -shorted.offsets[path] / steps[path]
+        needed = first[path] - first_residue[path] / chords[path]
         say(f"path {path} needs code {needed:+.1f}, so it is clipped at {final[path]:+d}")
     ends = [str(path) for path in range(PATHS) if abs(final[path]) == CODE_LIMIT]
     if ends:
         say(f"at the end of the trim range: path {', '.join(ends)}")
     say(f"offsets before trim (mV): {millivolts(shorted.offsets)}")
+    say(f"offsets after the first pass, shorted (mV): {millivolts(first_residue)}")
     say(f"offsets after trim, shorted (mV): {millivolts(residue)}")
     say(f"trimmed 21.875 MHz tone: SNDR {low.figures['sndr_db']:.1f} dB under mismatch")
 
@@ -301,8 +322,9 @@ def main():
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     seconds = cpu.ru_utime + cpu.ru_stime
-    simulated = (trimbench.CAL_STOP + 2 * trimbench.STOP + trimbench.LATE_STOP) * 1e9
-    say(f"ngspice used {seconds:.0f} CPU s for 4 segments, {seconds / simulated:.2f} CPU s per "
+    simulated = (trimbench.CAL_STOP + 2 * trimbench.STOP + trimbench.REFINE_STOP
+                 + trimbench.LATE_STOP) * 1e9
+    say(f"ngspice used {seconds:.0f} CPU s for 5 segments, {seconds / simulated:.2f} CPU s per "
         f"simulated ns")
 
     report("spur_dbc", low.figures["fs8_spur_dbc"])

@@ -158,3 +158,52 @@ def trim(before, calibrated, calibration, step):
     steps = path_steps(before, after, calibration, refined)
     final, at_limit = codes(before, steps)
     return TrimResult(final, np.asarray(calibration), before, after, refined, at_limit, steps)
+
+
+def chord_steps(offsets, residues, first_codes, steps, min_code=CALIBRATION // 2, max_ratio=1.5):
+    """Each path's mean step between zero and its first-pass code.
+
+    The offsets and residues are relative to the mean of the eight paths, so the mean
+    change that the first codes made is added back. It is read from the paths whose code
+    is below min_code, which keep their calibration step, or estimated from the
+    calibration steps where every code is large. A chord that disagrees with its
+    calibration step in sign or by more than max_ratio is replaced by that step, and the
+    path is returned in the list of rejected chords.
+    """
+    before = _offsets(offsets, "offsets")
+    after = _offsets(residues, "residues")
+    applied = _offsets(first_codes, "first codes")
+    steps = _offsets(steps, "steps")
+    if np.any(steps == 0):
+        raise TrimError(f"steps must be nonzero, got {steps!r}")
+
+    # Mean change of the first codes
+    large = np.abs(applied) >= min_code
+    small = ~large
+    if small.any():
+        common = np.mean(steps[small] * applied[small] - (after[small] - before[small]))
+    else:
+        common = np.mean(steps * applied)
+
+    # Chord over the first codes
+    chords = steps.copy()
+    chords[large] = (after[large] - before[large] + common) / applied[large]
+
+    ratio = chords / steps
+    rejected = [int(path) for path in np.nonzero((ratio < 1 / max_ratio) | (ratio > max_ratio))[0]]
+    chords[rejected] = steps[rejected]
+    return chords, rejected
+
+
+def second_pass(first_codes, residues, steps):
+    """Codes moved by each path's residue at its first code over its step, clipped to +-63."""
+    residues = _offsets(residues, "residues")
+    steps = _offsets(steps, "steps")
+    first = np.asarray(first_codes)
+    if first.shape != (PATHS,) or not np.issubdtype(first.dtype, np.integer):
+        raise TrimError(f"first codes must be {PATHS} integers, got {first_codes!r}")
+    if np.any(steps == 0):
+        raise TrimError(f"steps must be nonzero, got {steps!r}")
+    ideal = np.rint(first - residues / steps).astype(int)
+    at_limit = [int(path) for path in np.nonzero(np.abs(ideal) > CODE_LIMIT)[0]]
+    return np.clip(ideal, -CODE_LIMIT, CODE_LIMIT), at_limit

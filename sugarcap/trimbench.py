@@ -23,6 +23,11 @@ CAL_FROM = CODE_SWITCH + 40e-9
 CAL_SAMPLES = 16
 CAL_STOP = 505e-9
 
+# The second pass reads the residue at the first-pass codes from two frames of a short run
+# with the input shorted.
+REFINE_SAMPLES = 16
+REFINE_STOP = 145e-9
+
 # The 46.875 MHz segment first holds its input shorted for four frames at the final codes,
 # which read four of each path's cells, then starts its tone. Its window follows the ramp.
 RESIDUE_SAMPLES = 32
@@ -135,6 +140,40 @@ def read_measures(text, names):
         if not np.isfinite(values[name]):
             raise TrimBenchError(f"measure {name} is not finite")
     return values
+
+
+def start_levels(text, names=("iref", "outp", "outn")):
+    """Node voltages of the initial transient solution that ngspice prints in its log."""
+    table = re.search(r"Initial Transient Solution\s*\n-+\s*\n(.*?)(?:\n\s*\n|\Z)", text, re.S)
+    if not table:
+        raise TrimBenchError("the log holds no initial transient solution")
+    levels = {}
+    for line in table[1].splitlines():
+        fields = line.split()
+        if len(fields) == 2 and fields[0].lower() in names:
+            try:
+                levels[fields[0].lower()] = float(fields[1])
+            except ValueError:
+                raise TrimBenchError(f"initial solution line {line.strip()!r} is garbled") from None
+    missing = [name for name in names if name not in levels]
+    if missing:
+        raise TrimBenchError(f"the initial solution lacks {', '.join(missing)}")
+    return levels
+
+
+def check_start(text, vdd):
+    """Fail a run whose operating point is the false state: IREF near 0 V or the outputs low.
+
+    The reference diode sits near 0.8 V and the outputs near 1.5 V in a true start.
+    """
+    levels = start_levels(text)
+    if not 0.25 * vdd < levels["iref"] < 0.75 * vdd:
+        raise TrimBenchError(f"IREF starts at {levels['iref']:.3g} V, so the operating point is false")
+    for name in ("outp", "outn"):
+        if levels[name] < 0.5 * vdd:
+            raise TrimBenchError(
+                f"{name.upper()} starts at {levels[name]:.3g} V, so the operating point is false")
+    return levels
 
 
 def log_errors(text):

@@ -213,3 +213,81 @@ def test_a_hard_start_is_noted():
     from scripts.crossed_corners import HARD_START
     assert HARD_START.search("Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping")
     assert not HARD_START.search("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed")
+
+
+# Simulator options at the crossings
+
+@pytest.mark.parametrize(
+    "options, kept",
+    [("bypass=1", ""), ("reltol=1e-4 bypass=1", "reltol=1e-4"), ("BYPASS=1 gmin=1e-12", "gmin=1e-12"),
+     ("", "")],
+)
+def test_crossings_run_without_bypass(options, kept):
+    from scripts.crossed_corners import crossing_options
+    assert crossing_options({"spice": {"options": options}}) == kept
+    assert crossing_options({}) == ""
+
+
+def test_whole_circuit_runs_take_the_single_slot(kit, tmp_path, monkeypatch):
+    import subprocess
+    import scripts.crossed_corners as runner
+    held = {}
+
+    def fake_run(command, **options):
+        held[command[-1]] = runner.WHOLE_CIRCUIT_SLOT._value == 0
+        return subprocess.CompletedProcess(command, 1)
+
+    monkeypatch.setenv("PDK_ROOT", str(kit[0]))
+    monkeypatch.setattr(runner, "OUTPUT", tmp_path / "crossed")
+    monkeypatch.setattr(runner.subprocess, "run", fake_run)
+    config = load_config()
+    rows = rows_by_figure(config)
+    for bench in ["smoke", "crosspath"]:
+        result = runner.run_bench(config, rows, "ff_cold", CROSSINGS["ff_cold"], bench)
+        assert "ngspice exited with 1" in result.failures
+        held[bench] = held.pop("run.sp")
+    assert held == {"smoke": True, "crosspath": False}
+    assert runner.WHOLE_CIRCUIT_SLOT._value == 1
+
+
+def test_start_error_of_a_settling_line():
+    import numpy as np
+    from scripts.post_smoke import start_errors
+    t = np.linspace(0, 200e-9, 2001)
+    errors = start_errors(t, {"nbt": 0.65 - 0.3 * np.exp(-t / 20e-9), "vcas": 0.8 + 0 * t})
+    assert errors["nbt"] == pytest.approx(-0.3 * np.exp(-0.5), rel=1e-3)
+    assert errors["vcas"] == pytest.approx(0, abs=1e-12)
+
+
+@pytest.mark.parametrize("far", ["nbt", "vcas"])
+def test_start_check_names_the_line_that_is_off(far, capsys):
+    from scripts.post_smoke import check_start, fail_far_start
+    errors = {"iref": 1e-3, "nbt": -4e-3, "vcas": 6e-3}
+    errors[far] = -0.12
+    listed = check_start(errors)
+    assert listed == [f"{far} -120.0 mV"]
+    assert f"start_{far}_mv = -120" in capsys.readouterr().out
+    with pytest.raises(Exception, match=far):
+        fail_far_start(listed)
+
+
+def test_start_check_passes_a_settled_start():
+    from scripts.post_smoke import check_start, fail_far_start
+    listed = check_start({"iref": 0.2e-3, "nbt": -9.9e-3, "vcas": 9.9e-3})
+    assert listed == []
+    fail_far_start(listed)
+
+
+def test_start_check_fails_without_its_input():
+    import numpy as np
+    from scripts.post_smoke import check_start, start_errors
+    from sugarcap.measure import MeasureError
+    t = np.linspace(0, 200e-9, 201)
+    with pytest.raises(MeasureError):
+        check_start({"iref": 0.0, "nbt": 0.0})
+    with pytest.raises(MeasureError):
+        start_errors(t, {"nbt": np.full(t.size, np.nan)})
+    with pytest.raises(MeasureError):
+        start_errors(t, {"nbt": np.zeros(t.size - 1)})
+    with pytest.raises(MeasureError):
+        start_errors(t[:20], {"nbt": np.zeros(20)})

@@ -3,8 +3,8 @@
 import numpy as np
 import pytest
 
-from sugarcap.trim import (TrimError, calibration_codes, codes, encode, path_offsets,
-                           path_steps, refine_step, trim)
+from sugarcap.trim import (TrimError, calibration_codes, chord_steps, codes, encode,
+                           path_offsets, path_steps, refine_step, second_pass, trim)
 
 OFFSETS = np.array([4.0, -3.0, 1.5, 0.0, -7.0, 2.5, 6.0, -4.0]) * 1e-3
 
@@ -264,3 +264,92 @@ def test_trim_fails_on_a_garbled_measurement():
         trim(np.zeros(7), np.zeros(8), pattern, step=1e-3)
     with pytest.raises(TrimError):
         trim(np.zeros(8), np.full(8, np.nan), pattern, step=1e-3)
+
+
+# Second pass
+
+# Steps for positive and negative codes; paths 2, 5 and 6 are 20 % stronger on one side
+PLUS = STEPS * np.array([1.0, 1.0, 1.0, 1.0, 1.0, 1.2, 1.0, 1.0])
+MINUS = STEPS * np.array([1.0, 1.0, 1.2, 1.0, 1.0, 1.0, 1.2, 1.0])
+WIDE = 20e-3 * np.array([0.1, -0.3, 0.9, 0.2, -0.1, -0.6, 0.95, -0.2])
+
+
+def relative(values):
+    return values - values.mean()
+
+
+def asymmetric(offsets, trim_codes):
+    trim_codes = np.asarray(trim_codes)
+    return relative(offsets + np.where(trim_codes > 0, PLUS, MINUS) * trim_codes)
+
+
+def first_pass(offsets):
+    pattern = calibration_codes()
+    return trim(relative(offsets), asymmetric(offsets, pattern), pattern, 0.8e-3)
+
+
+def test_second_pass_removes_the_residue_of_an_asymmetric_dac():
+    first = first_pass(WIDE)
+    residues = asymmetric(WIDE, first.codes)
+
+    # The first pass leaves more than a step on the paths calibrated on their other side
+    assert np.max(np.abs(residues)) > 2 * STEPS.max()
+
+    chords, rejected = chord_steps(first.offsets_before, residues, first.codes, first.steps)
+    assert rejected == []
+    final, at_limit = second_pass(first.codes, residues, chords)
+    assert at_limit == []
+    left = asymmetric(WIDE, final)
+    assert np.max(np.abs(left)) <= 0.6 * STEPS.max()
+
+
+def test_chord_steps_find_each_side():
+    first = first_pass(WIDE)
+    chords, _ = chord_steps(first.offsets_before, asymmetric(WIDE, first.codes), first.codes,
+                            first.steps)
+    sides = np.where(first.codes > 0, PLUS, MINUS)
+    large = np.abs(first.codes) >= 8
+    assert large.sum() >= 4
+    assert chords[large] == pytest.approx(sides[large], rel=0.03)
+    assert chords[~large] == pytest.approx(first.steps[~large], rel=1e-12)
+
+
+def test_second_pass_moves_each_code_by_its_residue_in_both_signs():
+    first = np.array([10, -10, 0, 5, -5, 63, -63, 1])
+    residues = np.array([1.0, 1.0, -1.0, 0.0, 0.4, -2.0, 2.0, -0.2]) * 1e-3
+    final, at_limit = second_pass(first, residues, np.full(8, 0.5e-3))
+    assert list(final) == [8, -12, 2, 5, -6, 63, -63, 1]
+    assert at_limit == [5, 6]
+    negative, _ = second_pass(first, residues, np.full(8, -0.5e-3))
+    assert list(negative) == [12, -8, -2, 5, -4, 59, -59, 1]
+
+
+def test_chord_steps_keep_the_step_of_a_chord_far_from_it():
+    first = np.array([20, -20, 20, -20, 20, -20, 20, -20])
+    steps = np.full(8, 0.5e-3)
+    residues = np.zeros(8)
+    offsets = relative(-steps * first)
+    chords, rejected = chord_steps(offsets, residues, first, steps)
+    assert chords == pytest.approx(steps)
+    assert rejected == []
+
+    # Path 3 seems to have moved 8 mV less than its code asks, and path 6 twice as far
+    offsets[3] += 8e-3
+    offsets[6] -= 10e-3
+    chords, rejected = chord_steps(relative(offsets), residues, first, steps)
+    assert rejected == [3, 6]
+    assert chords[[3, 6]] == pytest.approx(steps[[3, 6]])
+
+
+@pytest.mark.parametrize(
+    "first, residues, steps",
+    [
+        (np.zeros(7, dtype=int), np.zeros(8), np.ones(8)),
+        (np.zeros(8), np.zeros(8), np.ones(8)),
+        (np.zeros(8, dtype=int), np.r_[np.zeros(7), np.nan], np.ones(8)),
+        (np.zeros(8, dtype=int), np.zeros(8), np.r_[np.ones(7), 0.0]),
+    ],
+)
+def test_second_pass_rejects_garbled_input(first, residues, steps):
+    with pytest.raises(TrimError):
+        second_pass(first, residues, steps)

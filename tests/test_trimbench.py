@@ -2,6 +2,7 @@
 
 import shutil
 import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -9,10 +10,10 @@ import pytest
 from sugarcap.measure import spectrum
 from sugarcap.trim import encode
 from sugarcap.trimbench import (
-    CAL_STOP, CODE_SWITCH, SAMPLES, STOP, TrimBenchError, carrier_amplitude, check_pins,
+    CAL_STOP, CODE_SWITCH, SAMPLES, STOP, TrimBenchError, carrier_amplitude, check_pins, check_start,
     check_same_devices, compare_draws, draw_tolerance, log_errors, model_error_db, nominal_step, paths_at_limit,
     pin_measure, pin_parameters, predicted_residuals, read_measures, resolve_include,
-    paired_change, same_cell_change, segment_deck, valid_from, window_offsets)
+    paired_change, same_cell_change, segment_deck, start_levels, valid_from, window_offsets)
 from sugarcap.wave import read_wrdata
 
 OFFSETS = np.array([4.0, -3.0, 1.5, 0.0, -7.0, 2.5, 6.0, -4.0]) * 1e-3
@@ -512,3 +513,35 @@ def test_ngspice_takes_the_codes_over_the_harness_defaults(tmp_path):
     difference = data["v(outp)"][late] - data["v(outn)"][late]
     assert np.max(difference) == pytest.approx(0.1, rel=1e-3)
     assert np.min(difference) == pytest.approx(-0.1, rel=1e-3)
+
+
+# Start check
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_check_start_passes_a_true_operating_point():
+    levels = check_start((CASES / "trim_start_true.log").read_text(), 1.8)
+    assert levels == {"iref": pytest.approx(0.825749), "outp": pytest.approx(1.4566),
+                      "outn": pytest.approx(1.54421)}
+
+
+def test_check_start_fails_the_false_operating_point():
+    with pytest.raises(TrimBenchError, match="IREF starts at 0.0111 V"):
+        check_start((CASES / "trim_start_false.log").read_text(), 1.8)
+
+
+def test_check_start_fails_low_outputs_with_a_true_reference():
+    text = (CASES / "trim_start_true.log").read_text().replace("1.54421", "0.07")
+    with pytest.raises(TrimBenchError, match="OUTN starts at 0.07 V"):
+        check_start(text, 1.8)
+
+
+@pytest.mark.parametrize(
+    "text",
+    ["", "Initial Transient Solution\n---\n\nvdd 1.8\n\n",
+     (CASES / "trim_start_true.log").read_text().replace("0.825749", "0.8x")],
+)
+def test_start_levels_fail_on_a_missing_or_garbled_table(text):
+    with pytest.raises(TrimBenchError):
+        start_levels(text)

@@ -105,14 +105,14 @@ device generators: one unit path placed eight times in the order 0 4 2 6 7 3 5 1
 top, so that the two row-clock groups share their centroid, each path's P and N hold
 capacitors side by side between two dummies, a guard ring round every device, and the
 paths' own ports on the right edge with the shared nets on metal4 spines pinned at the top.
-The first cut is loose, 407 by 772 µm (313,994 µm²). signoff/sampler_bank.toml checks its
-DRC (the KLayout deck and Magic's full rules), its LVS and the slowest track time constant of
-the extracted bank from a 50 Ω source (project row track_tau, at most 0.25 ns). The binding
-rows still simulate the schematic bank. A CI run with the extracted bank in every
-whole-circuit bench (parallel fingers merged and couplings under 1 fF grounded at both ends,
-`make extract`, because Magic's full netlist made each run about 25 % slower) missed the
-delay row at ss_cold with 20.4 dB of SNDR, and the cause is not found yet (design notes,
-"Extracted bank fails the delay row at ss_cold").
+Grounded metal3 tracks run on both sides of NBT and below VCAS in every path, and grounded
+metal4 spines stand beside the NBT spine, so that the trim pins and the inputs couple less
+than 0.1 fF and 0.7 fF onto NBT. The bank is loose, 325,460 µm². signoff/sampler_bank.toml
+checks its DRC (the KLayout deck and Magic's full rules), its LVS and the slowest track time
+constant of the extracted bank from a 50 Ω source (project row track_tau, at most 0.25 ns).
+Every whole-circuit bench simulates the extracted bank, with parallel fingers merged and
+couplings under 1 fF grounded at both ends (`make extract`), because Magic's full netlist
+made each run about 25 % slower.
 
 ![Sampler bank layout](doc/sampler_bank_layout.png)
 
