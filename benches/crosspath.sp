@@ -158,6 +158,13 @@ cwn wn vss 40f
 .control
 set num_threads=1
 save v(wp0) v(wn0) v(nbt) v(vcas) v(iref) v(en0) v(p0) v(cka) v(ckb) v(t0_0) v(t0_1) v(t0_2) v(t0_3) v(t0_4) v(t0_5) v(t0_6) v(om) v(os) i(vdd)
+* Solve the operating point with device bypass, and again without it where IREF shows the
+* false state that bypass can leave after gmin stepping
+tran 50p 0.1n
+if v(iref)[0] < 0.3
+  echo "start: false operating point, solving again without device bypass"
+  option bypass=0
+end
 tran 50p 432n
 
 set wr_singlescale

@@ -7,16 +7,6 @@
 * these decks because it gave a false operating point on the bias block alone at ff_hot.
 .options klu
 
-* Hold the clock generator's reset chain and enable latches in their reset state for the
-* operating point. With device bypass, gmin stepping can otherwise end in a false state
-* (IREF near 0 V, clock lines at mid-rail, the outputs near 0.1 V) for some mismatch draws
-* and trim codes.
-.ic v(xdut.xclk.sr0)=0 v(xdut.xclk.sr1)=0 v(xdut.xclk.sr2)=0 v(xdut.xclk.sr3)=0
-+ v(xdut.xclk.sr4)=0 v(xdut.xclk.sr5)=0 v(xdut.xclk.sr6)=0 v(xdut.xclk.sr7)=0
-+ v(xdut.xclk.srb0)={vdd} v(xdut.xclk.srb1)={vdd} v(xdut.xclk.srb2)={vdd} v(xdut.xclk.srb3)={vdd}
-+ v(xdut.xclk.srb4)={vdd} v(xdut.xclk.srb5)={vdd} v(xdut.xclk.srb6)={vdd} v(xdut.xclk.srb7)={vdd}
-+ v(xdut.xclk.rst)={vdd} v(xdut.xclk.rsync)=0
-
 * supplies
 vdd vdd 0 {vdd}
 vddl vddl 0 {vdd}

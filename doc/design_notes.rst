@@ -178,9 +178,10 @@ False operating point in the trim runs
    still 0.5 V low 135 ns into the run, so the residues read there were wrong by up to
    4.7 mV. The delay, flatness and settling runs at ss_cold of the CI run of commit 84ba89d,
    the ones that missed their rows with the extracted bank, started the same way. The same
-   deck started from the true state with the operating point solved without device bypass,
-   and also with bypass and the clock generator's reset chain held by .ic, which the
-   harness now does (see "False operating point at the crossings").
+   deck started from the true state with the operating point solved without device bypass
+   (see "False operating point at the crossings"). A clean-clone CI run of commit 1e8daeb,
+   whose harness held the clock generator's reset chain by .ic instead, still started the
+   delay run at ff_hot and the first-pass run of trim sample 1 in the false state.
 
 Stage-2 settling row met with the changed bench
    The settling bench now raises its tone over one cycle, runs 35.9375 MHz instead of
@@ -367,14 +368,17 @@ False operating point at the crossings
    0.782 V and the clock lines at the rails. Bypass cannot be turned back on once the
    operating point is solved: a deck that stopped at 0.1 ns, set the option and resumed took
    135 s for 30 ns at tt, against 94 s with bypass and 130 s without, so whole runs without
-   it would cost CI about 40 % more time. The crossed-corner runner therefore runs without
-   bypass. The CI decks keep it and hold the clock generator's reset chain and enable
-   latches at their reset levels through the operating point (the harness, and the
-   crosspath deck, which also seeds the bias lines), which gave the true state in the trim
-   deck that had failed. The smoke and crosspath post scripts fail a run whose IREF, NBT or
-   VCAS at 10 ns is more than 10 mV from its settled value, and the trim bench fails a run
-   whose initial solution has IREF or the outputs far off. Without bypass, the smoke and
-   crosspath decks at the five crossings gave:
+   it would cost CI about 40 % more time. Which decks fall into the false state is chaotic.
+   The delay deck at ff_hot of a CI run fell into it with the clock generator's reset chain
+   held by .ic and not without, and the other way round with rshunt=1e12 added, so no
+   option or initial condition was kept. Every whole-circuit deck, the crosspath deck and
+   the trim bench's decks now run 0.1 ns first and, where IREF is then below 0.3 V (it sits
+   at 0.79 to 0.95 V in a true start and near 10 mV in the false one), solve again without
+   bypass for the whole run, which costs about 10 s where the start is true. The smoke
+   and crosspath post scripts also fail a run whose IREF, NBT or VCAS at 10 ns is more than
+   10 mV from its settled value, and the trim bench fails a run whose last initial solution
+   has IREF or the outputs far off. The crossed-corner runner runs without bypass. Without
+   bypass, the smoke and crosspath decks at the five crossings gave:
 
    ================================  ==========  =======  ==============  =======  =======
    Figure                            ff_hot_low  ff_cold  ff_slowpassive  sf_cold  fs_cold

@@ -4,7 +4,8 @@ Design review
 The table lists the faults found in the plan before design started. Each was shown with a
 concrete failing case, and each row gives the fix taken and the run that covers it. Rows 12
 and 13 came from a second reading of the plan against the specification. Rows 14 to 24 came
-from a review of the first whole-circuit cut, its netlists, benches and runs.
+from a review of the first whole-circuit cut, its netlists, benches and runs, and rows 25 to
+28 from the drawn bank and the crossed corners.
 
 .. list-table::
    :header-rows: 1
@@ -121,8 +122,8 @@ from a review of the first whole-circuit cut, its netlists, benches and runs.
      - high
      - Every sink conducts all the time. Unit W=1 L=1 sinks with lvt cascodes, a bus and a
        dump switch for every bit, and a dump that copies the bus load in every path.
-     - crosspath bench, trim_crosstalk and trim_monotonic rows of the project; 0.17 LSB at
-       tt against 0.1, listed in signoff/pending
+     - crosspath bench, trim_crosstalk and trim_monotonic rows of the project; 0.016,
+       0.040 and 0.013 LSB on the schematic bank, missed by the extracted bank (row 28)
    * - 15
      - Codes applied while the write bus still held the cell just written flipped the sign
        switches onto it, about 2.2 mV on that cell.
@@ -135,8 +136,8 @@ from a review of the first whole-circuit cut, its netlists, benches and runs.
        the residue was read with a tone on.
      - high
      - The draw comparison is printed for four pairs of runs in every sample. The residue is
-       read with the input shorted at the final codes. The circuit term behind the shift is
-       not found yet.
+       read with the input shorted, after a second trim pass. The circuit term behind the
+       shift, up to 1.1 mV, is not found yet, and it holds offset_spur near -46 dBc.
      - trim bench: draw_match row of the project (stretch), tone_shift_mv and
        residue_rms_mv
    * - 17
@@ -177,8 +178,9 @@ from a review of the first whole-circuit cut, its netlists, benches and runs.
      - CI took 162 minutes on a clean clone, against a limit of 120.
      - medium
      - The trim rows come first in the lock. The trim calibration is folded into the
-       shorted-input run and the residue into the 46.875 MHz run, so each sample runs two
-       steps of two runs. The transient tolerance stays at 1 after side-by-side runs.
+       shorted-input run and the final residue into the 46.875 MHz run. The transient
+       tolerance stays at 1 after side-by-side runs. CI still takes more than the 75-minute
+       target.
      - CI time in the README
    * - 23
      - The DAC needs about ±73 codes once the per-cell table is added to the path code.
@@ -197,18 +199,31 @@ from a review of the first whole-circuit cut, its netlists, benches and runs.
      - medium
      - The benches take the extraction with parallel fingers merged and couplings under
        1 fF grounded at both ends.
-     - make extract; design notes, "Extraction too slow for CI"; not yet in the binding
-       rows (row 27)
+     - make extract; every whole-circuit bench of signoff/delayline.toml
    * - 26
      - At five crossings of process, supply and temperature the whole-circuit and
        cross-path decks start from a false operating point.
      - medium
-     - A longer reset and a check on the starting bias in the decks.
-     - not resolved yet; design notes, "Crossed corners"
+     - The false point comes from device bypass in the operating point. The crossed runs
+       go without bypass. The CI decks run 0.1 ns first and solve again without bypass where
+       IREF shows the false state, and the smoke, crosspath and trim benches fail a run that
+       starts far off.
+     - smoke and crosspath at the five crossings; design notes, "False operating point at
+       the crossings"
    * - 27
      - With the extracted bank the delay bench at ss_cold reads 20.4 dB of SNDR against
        30 dB, with path offsets of ±14 mV and timing of ±124 ps without mismatch.
      - high
-     - not found yet; the binding rows simulate the schematic bank meanwhile
-     - listed in signoff/pending; design notes, "Extracted bank fails the delay row at
-       ss_cold"
+     - Those runs started from the false operating point of row 26. Rebuilt, the same run
+       gave 39.7 dB, and with the shielded bank 41.2 dB.
+     - delay bench at ss_cold, extracted; design notes, "Extracted bank fails the delay row
+       at ss_cold"
+   * - 28
+     - In the drawn bank the trim pins coupled 9.9 fF each onto NBT, and the DAC's own
+       wiring still couples its sink drains onto NBT and its latch outputs onto the DAC
+       nodes. At ss_cold the extracted DAC gives code -1 almost no step.
+     - high
+     - Grounded shields beside NBT and VCAS took the pin coupling to 0.09 fF. The DAC's
+       own wiring is not mended yet.
+     - crosspath bench, extracted: trim_crosstalk and trim_monotonic listed in
+       signoff/pending
