@@ -21,14 +21,7 @@ vd3 d3 0 pwl(0 0 508n 0 508.1n {vdd})
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(ckl) v(iref)
-* Solve the operating point with device bypass, and again without it where IREF shows the
-* false state that bypass can leave after gmin stepping
-tran 50p 0.1n
-if v(iref)[0] < 0.3
-  echo "start: false operating point, solving again without device bypass"
-  option bypass=0
-end
+save v(outp) v(outn) v(ckl)
 tran 50p 615n
 set wr_singlescale
 set wr_vecnames

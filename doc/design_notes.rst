@@ -371,14 +371,16 @@ False operating point at the crossings
    it would cost CI about 40 % more time. Which decks fall into the false state is chaotic.
    The delay deck at ff_hot of a CI run fell into it with the clock generator's reset chain
    held by .ic and not without, and the other way round with rshunt=1e12 added, so no
-   option or initial condition was kept. Every whole-circuit deck, the crosspath deck and
-   the trim bench's decks now run 0.1 ns first and, where IREF is then below 0.3 V (it sits
-   at 0.79 to 0.95 V in a true start and near 10 mV in the false one), solve again without
-   bypass for the whole run, which costs about 10 s where the start is true. The smoke
-   and crosspath post scripts also fail a run whose IREF, NBT or VCAS at 10 ns is more than
-   10 mV from its settled value, and the trim bench fails a run whose last initial solution
-   has IREF or the outputs far off. The crossed-corner runner runs without bypass. Without
-   bypass, the smoke and crosspath decks at the five crossings gave:
+   option or initial condition was kept. The crosspath deck now runs 0.1 ns first and,
+   where IREF is then below 0.3 V (it sits at 0.79 to 0.95 V in a true start and near 10 mV
+   in the false one), solves again without bypass for the whole run. The whole-circuit decks
+   cannot do the same, because the Icarus co-simulation of the pointer logic does not
+   survive a second transient in one session: the smoke deck so changed gave no output.
+   The trim bench therefore runs a segment again without bypass where its log shows the
+   false state, and the smoke and crosspath post scripts fail a run whose IREF, NBT or VCAS
+   at 10 ns is more than 10 mV from its settled value. The delay, flatness, codegain and
+   settling decks have no such check yet. The crossed-corner runner runs without bypass.
+   Without bypass, the smoke and crosspath decks at the five crossings gave:
 
    ================================  ==========  =======  ==============  =======  =======
    Figure                            ff_hot_low  ff_cold  ff_slowpassive  sf_cold  fs_cold

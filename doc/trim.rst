@@ -96,9 +96,10 @@ both tones (bins 7 and 15), so a tone averages out of each path's mean. In segme
 pins move to the calibration codes at 420 ns, just after the window at zero codes ends, and
 the calibration samples start at 460 ns.
 
-Every segment runs 0.1 ns first and, where IREF is then below 0.3 V, solves its operating
-point again without device bypass, which can leave a false state. Segments 1 and 2 run
-together, then segment 3 alone, then segments 4 and 5. Each process runs on one thread,
+A segment whose initial solution shows the false state that device bypass can leave (IREF
+below a quarter of the supply or the outputs below half of it) is run again without
+bypass, which takes about 40 % longer. Segments 1 and 2 run together, then segment 3 alone,
+then segments 4 and 5. Each process runs on one thread,
 with the KLU solver that the harness selects and the device bypass of the configuration, and
 holds about 2 GB. With three samples side by side a trim bench runs six ngspice processes
 at once.

@@ -96,13 +96,13 @@ class Bench:
                          for name in PARENTS]
         self.harness = trimbench.resolve_include(ROOT / HARNESS, ROOT, common, run_folder)
 
-    def start(self, segment):
+    def start(self, segment, bypass=True):
         """Write the deck of a segment and start ngspice on it."""
         folder = self.folder / f"segment{segment.number}"
         folder.mkdir(parents=True, exist_ok=True)
         deck = trimbench.segment_deck(self.header, self.netlist, self.includes, self.harness,
                                       segment.amplitude, segment.freq, segment.codes,
-                                      segment.later, segment.stop, segment.tone_on)
+                                      segment.later, segment.stop, segment.tone_on, bypass)
 
         # Check that the decks differ in parameters alone
         trimbench.check_same_devices([*self.decks, deck])
@@ -114,19 +114,46 @@ class Bench:
         if segment.later is not None:
             later = " ".join(f"{code:+d}" for code in segment.later)
             codes += f", then {later} from {trimbench.CODE_SWITCH * 1e9:.0f} ns"
-        say(f"segment {segment.number}, {segment.label}, codes {codes}: started")
+        say(f"segment {segment.number}, {segment.label}, codes {codes}: started"
+            + ("" if bypass else ", without device bypass"))
         with open(folder / "ngspice.log", "w") as log:
             process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder,
                                        stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
         return process, time.monotonic()
 
     def run(self, *segments):
-        """Run segments side by side and measure each."""
+        """Run segments side by side and measure each.
+
+        A segment that started in the false operating point is run again without device
+        bypass, which costs about 40 % more time.
+        """
+        codes = self.simulate(segments, bypass=True)
+        again = [index for index, (segment, code) in enumerate(zip(segments, codes))
+                 if code == 0 and self.false_start(segment)]
+        if again:
+            retried = self.simulate([segments[index] for index in again], bypass=False)
+            for index, code in zip(again, retried):
+                codes[index] = code
+        return [self.measure(segment, code) for segment, code in zip(segments, codes)
+                if code is not None]
+
+    def false_start(self, segment):
+        """True where the segment's log shows the false operating point."""
+        text = (self.folder / f"segment{segment.number}" / "ngspice.log").read_text(errors="replace")
+        try:
+            trimbench.check_start(text, self.vdd)
+        except trimbench.TrimBenchError as error:
+            say(f"segment {segment.number}: {error}; running it again without device bypass")
+            return True
+        return False
+
+    def simulate(self, segments, bypass):
+        """Run segments side by side; their exit codes, None for a run stopped early."""
         started = []
         codes = [None] * len(segments)
         try:
             for segment in segments:
-                started.append(self.start(segment))
+                started.append(self.start(segment, bypass))
 
             # Wait for both, but stop at the first failure rather than finish its partner
             while None in codes and not any(codes):
@@ -141,9 +168,7 @@ class Bench:
                 if process.poll() is None:
                     process.kill()
                     process.wait()
-
-        return [self.measure(segment, code) for segment, code in zip(segments, codes)
-                if code is not None]
+        return codes
 
     def measure(self, segment, exit_code):
         folder = self.folder / f"segment{segment.number}"

@@ -143,11 +143,7 @@ def read_measures(text, names):
 
 
 def start_levels(text, names=("iref", "outp", "outn")):
-    """Node voltages of the last initial transient solution that ngspice prints in its log.
-
-    A deck that found the false state solves the operating point again, so the last table
-    is that of the run.
-    """
+    """Node voltages of the initial transient solution that ngspice prints in its log."""
     tables = re.findall(r"Initial Transient Solution\s*\n-+\s*\n(.*?)(?:\n\s*\n|\Z)", text, re.S)
     if not tables:
         raise TrimBenchError("the log holds no initial transient solution")
@@ -300,12 +296,12 @@ def check_same_devices(decks):
 
 
 def segment_deck(header, netlist, includes, harness, amplitude, freq, codes, later=None,
-                 stop=STOP, tone_on=TONE_ON):
+                 stop=STOP, tone_on=TONE_ON, bypass=True):
     """Deck of one segment: the circuit at code 1 with the given input tone and trim codes.
 
-    The codes move to later at CODE_SWITCH, where later is given. The operating point is
-    solved with device bypass first, and again without it where IREF shows the false state
-    that bypass can leave.
+    The codes move to later at CODE_SWITCH, where later is given. With bypass False the run
+    goes without device bypass, which the bench uses again on a run that started in the
+    false state that bypass can leave.
     """
     pins = pin_parameters(codes)
     late_pins = pin_parameters(codes if later is None else later)
@@ -336,12 +332,10 @@ def segment_deck(header, netlist, includes, harness, amplitude, freq, codes, lat
     for path in range(PATHS):
         lines.append(".param " + " ".join(f"u{name[1:]}={bit}"
                                           for name, bit in late_pins[7 * path:7 * path + 7]))
-    lines += ["", ".control", "set num_threads=1", "save v(outp) v(outn) v(ckl) v(valid) v(iref)"]
+    lines += ["", ".control", "set num_threads=1", "save v(outp) v(outn) v(ckl) v(valid)"]
     for path in range(PATHS):
         lines.append("save " + " ".join(f"v({name})" for name, _ in pins[7 * path:7 * path + 7]))
-    lines += ["tran 50p 0.1n", "if v(iref)[0] < 0.3",
-              '  echo "start: false operating point, solving again without device bypass"',
-              "  option bypass=0", "end", f"tran 50p {stop:.6g}"]
+    lines += [f"option bypass={int(bool(bypass))}", f"tran 50p {stop:.6g}"]
     lines += [f"meas tran {pin_measure(name)} find v({name}) at={PIN_TIME:.6g}" for name, _ in pins]
     lines += [f"meas tran {pin_measure(name, late=True)} find v({name}) at={stop - 1e-9:.6g}"
               for name, _ in pins]

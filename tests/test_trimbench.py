@@ -485,7 +485,7 @@ def test_ngspice_takes_the_codes_over_the_harness_defaults(tmp_path):
     (root / "benches" / "pins.sp").write_text(f"* pins\n{pins}\n")
     (root / "benches" / "harness.sp").write_text(
         "* harness\n.include benches/pins.sp\n"
-        "rp vsp outp 1k\nrn vsn outn 1k\nvc ckl 0 0\nvv valid 0 0\nvi iref 0 0.8\n")
+        "rp vsp outp 1k\nrn vsn outn 1k\nvc ckl 0 0\nvv valid 0 0\n")
     (tmp_path / "header.spice").write_text(".param vdd=1.8\n")
     (tmp_path / "cells.spice").write_text("* no cells\n")
     harness = resolve_include(root / "benches" / "harness.sp", root, common, run)
@@ -499,7 +499,6 @@ def test_ngspice_takes_the_codes_over_the_harness_defaults(tmp_path):
                           timeout=120)
     text = done.stdout + done.stderr
     assert done.returncode == 0 and log_errors(text) == []
-    assert "false operating point" not in text and "not available" not in text
     names = [name for name, _ in pin_parameters(CODES)]
     for late, codes in ((False, CODES), (True, later)):
         measures = read_measures(text, [pin_measure(name, late) for name in names])
@@ -532,14 +531,14 @@ def test_check_start_fails_the_false_operating_point():
         check_start((CASES / "trim_start_false.log").read_text(), 1.8)
 
 
-def test_check_start_reads_the_solution_found_again_without_bypass():
-    retried = ((CASES / "trim_start_false.log").read_text()
-               + 'start: false operating point, solving again without device bypass\n\n'
-               + (CASES / "trim_start_true.log").read_text())
-    assert check_start(retried, 1.8)["iref"] == pytest.approx(0.825749)
-    with pytest.raises(TrimBenchError, match="IREF starts"):
-        check_start((CASES / "trim_start_true.log").read_text() + "\n"
-                    + (CASES / "trim_start_false.log").read_text(), 1.8)
+def test_segment_deck_can_run_without_bypass():
+    args = ("/h", "/n", [], "/a", 0.0, 21.875e6, [0] * 8)
+    with_bypass = segment_deck(*args).splitlines()
+    without = segment_deck(*args, bypass=False).splitlines()
+    assert "option bypass=1" in with_bypass and "option bypass=0" in without
+    assert without.index("option bypass=0") < next(
+        number for number, line in enumerate(without) if line.startswith("tran "))
+    check_same_devices([segment_deck(*args), segment_deck(*args, bypass=False)])
 
 
 def test_check_start_fails_low_outputs_with_a_true_reference():
