@@ -476,7 +476,10 @@ Trim pins coupled onto NBT in the drawn bank (open)
    onto NBT, the cascode drains couple 3 fF to the sink drains, which bypasses the
    cascodes, and the latch outputs couple 6 to 7 fF to the DAC and dump nodes. Moving NBT
    and VCAS to the bottom of the channel and splitting the latch tracks from the DAC gave
-   3.82 LSB, so it was not kept.
+   3.82 LSB, so it was not kept. With the reworked bench the extracted DAC reads 4.33, 28.4
+   and 0.375 LSB at tt, ss_cold and ff_hot, and at ss_cold code -1 hardly moves path 0
+   (smallest step -0.074 LSB) while code +63 overshoots, so the DAC's drawn wiring still
+   needs work (signoff sim of commit 224c07c; tt from commit 5361396, the same deck).
 
 Stale cells in an incremental layout build
    A ``make layout`` after a change to the script shorted VDD, VSS and the inputs together,

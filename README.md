@@ -38,11 +38,11 @@ that made each figure:
   shielded extracted bank, stopped after 45 minutes once its delay run at ff_hot and the
   first-pass run of trim sample 1 had started from a false operating point (design notes,
   "False operating point in the trim runs"); the figures come from its finished runs
-- V: `signoff sim` runs of this commit (extracted bank): delay and flatness at ff_hot, smoke
-  and crosspath at tt
-- X: `signoff sim` runs on the shielded extracted bank before the last start fix: delay
-  and settling at ss_cold, crosspath at ss_cold and ff_hot (the latter two with the
-  operating point solved without device bypass)
+- V: `signoff sim` runs on the extracted bank of commit 224c07c (smoke at tt, delay and
+  flatness at ff_hot, crosspath at ss_cold and ff_hot) and of commit 5361396 (crosspath at
+  tt, the same deck)
+- X: `signoff sim` of the settling bench at ss_cold on the shielded extracted bank, before
+  the last start fix
 - T: `signoff sim signoff/delayline.toml trim --corner tt` with the two-pass trim on the
   schematic bank, sample 1 (samples 2 and 3 of that run started from the false point)
 - H: `signoff sim` of the reworked crosspath bench on the schematic bank, post script
@@ -53,20 +53,20 @@ that made each figure:
 
 | Row | Limit | tt | ss_cold | ff_hot | Status | Run |
 |---|---|---|---|---|---|---|
-| Delay at code 8, error (ns) | ±0.5 | 0.014 | −0.008 | VFF_D8 | met | F, V |
-| Delay at code 16, error (ns) | ±0.5 | 0.007 | −0.007 | VFF_D16 | met | F, V |
-| Latency, code-1 delay less 20 ns (ns) | ≤ 10 | 1.49 | 1.59 | VFF_LAT | met | F, V |
-| SNDR of the delayed 46.875 MHz tone (dB) | ≥ 30 | 38.9 | 40.6 | VFF_SNDR | VFF_SNDR_STATUS | F, V |
-| SNDR, short run (dB) | ≥ 30 | VTT_SNDR | | | met | V |
-| HD3 at 46.875 MHz (dBc) | ≤ −42 | −46.8 | −47.7 | VFF_HD3 | met | F, V |
-| Gain at 146.875 MHz relative to 21.875 MHz (dB) | ≥ −5 | −3.29 | −4.08 (schematic) | VFF_FLAT | met | E, S, V |
+| Delay at code 8, error (ns) | ±0.5 | 0.014 | −0.008 | 0.022 | met | F, V |
+| Delay at code 16, error (ns) | ±0.5 | 0.007 | −0.007 | 0.007 | met | F, V |
+| Latency, code-1 delay less 20 ns (ns) | ≤ 10 | 1.49 | 1.59 | 1.46 | met | F, V |
+| SNDR of the delayed 46.875 MHz tone (dB) | ≥ 30 | 38.9 | 40.6 | 37.3 | met | F, V |
+| SNDR, short run (dB) | ≥ 30 | 40.9 | | | met | V |
+| HD3 at 46.875 MHz (dBc) | ≤ −42 | −46.8 | −47.7 | −50.3 | met | F, V |
+| Gain at 146.875 MHz relative to 21.875 MHz (dB) | ≥ −5 | −3.29 | −4.08 (schematic) | −3.05 | met | E, S, V |
 | Gain change, code 1 to 16, 96.875 MHz (dB) | ±0.5, stretch ±0.2 | | | 0.067 | met | E |
 | Fs/8 spur after trim, 21.875 MHz (dBc) | ≤ −50 | −45.8 (sample 1) | | | pending, third attempt | T |
 | Fs/8 spur before trim, samples 1 to 3 (dBc) | printed | −25.3, −23.9, −20.0 | | | printed | F |
 | Model less transistor Fs/8 spur before trim (dB) | ±3 | 0.18 (sample 1); 0.47, −0.13, 0.07 | | | met | T, E |
 | SFDR at 46.875 MHz after trim (dB) | ≥ 50, stretch | 35.3 (sample 1) | | | unmet, stretch | T |
 | Input-referred noise, DC to 200 MHz, 85 °C (µV) | ≤ 500 | | | | pending: no bench yet | |
-| Supply power (mW) | ≤ 20 | VTT_POWER | | | met | V |
+| Supply power (mW) | ≤ 20 | 15.88 | | | met | V |
 | Common-mode loop phase margin (deg) | ≥ 45 | 88.6 | 88.6 | 90.5 | met | E |
 | Bias settling after the supply ramp (ns) | ≤ 1000 | 318 | 351 | 324 | met | E |
 | Failed checks of the logic testbench | 0 | 0 | | | met | E |
@@ -79,8 +79,8 @@ that made each figure:
 | Code-16 output onset error (ns), project | ±5 | | | 0.249 | met | E |
 | Largest path error, filled rows, 35.9375 MHz (%), project | ≤ 1 | | 0.757 | | met | X |
 | Token count error after a reset release at any clock phase, project | ≤ 0.25 | 0.004 | 0.011 | 0.002 | met | E |
-| Trim crosstalk between paths (LSB), project | ≤ 0.1 | VTT_XT (0.016 schematic) | **28.1** (0.040 schematic) | **0.212** (0.013 schematic) | pending | V, X, H |
-| Smallest trim step across the major carries (LSB), project | ≥ 0 | VTT_STEP (0.545 schematic) | **−0.070** (0.402 schematic) | 0.883 (0.648 schematic) | pending | V, X, H |
+| Trim crosstalk between paths (LSB), project | ≤ 0.1 | **4.33** (0.016 schematic) | **28.4** (0.040 schematic) | **0.375** (0.013 schematic) | pending | V, H |
+| Smallest trim step across the major carries (LSB), project | ≥ 0 | 0.020 (0.545 schematic) | **−0.074** (0.402 schematic) | 0.875 (0.648 schematic) | pending | V, H |
 | Slowest track time constant, bank alone (ns), project | ≤ 0.25 | 0.176 | 0.237 | 0.145 | met | sampler_bank configuration, shielded bank |
 
 The two-pass trim leaves at most 0.52 mV on any path with the input shorted (0.30 mV rms in
@@ -92,7 +92,8 @@ samples, which the per-path trim cannot remove, and hold the SNDR of the trimmed
 about 24 dB under mismatch.
 
 The extracted DAC misses both cross-path rows at ss_cold, where code −1 moves path 0 by
-0.07 LSB and code +63 overshoots, and its crosstalk at ff_hot is 0.21 LSB. The schematic DAC
+0.07 LSB and code +63 overshoots, its crosstalk is 4.33 LSB at tt (8.6 mV of ripple on NBT)
+and 0.375 LSB at ff_hot, and its smallest step at tt is only 0.020 LSB. The schematic DAC
 meets both rows at every corner, so the DAC's drawn wiring is the cause (design notes,
 "Trim pins coupled onto NBT in the drawn bank").
 
