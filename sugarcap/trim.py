@@ -66,7 +66,11 @@ def codes(offsets, step):
     step = np.broadcast_to(np.asarray(step, dtype=float), offsets.shape)
     if not np.all(np.isfinite(step)) or np.any(step == 0):
         raise TrimError(f"step must be finite and nonzero, got {step!r}")
-    ideal = np.rint(-offsets / step).astype(int)
+    return _clipped(np.rint(-offsets / step).astype(int))
+
+
+def _clipped(ideal):
+    """Codes clipped to +-63, and the paths that clipped."""
     at_limit = [int(path) for path in np.nonzero(np.abs(ideal) > CODE_LIMIT)[0]]
     return np.clip(ideal, -CODE_LIMIT, CODE_LIMIT), at_limit
 
@@ -204,6 +208,4 @@ def second_pass(first_codes, residues, steps):
         raise TrimError(f"first codes must be {PATHS} integers, got {first_codes!r}")
     if np.any(steps == 0):
         raise TrimError(f"steps must be nonzero, got {steps!r}")
-    ideal = np.rint(first - residues / steps).astype(int)
-    at_limit = [int(path) for path in np.nonzero(np.abs(ideal) > CODE_LIMIT)[0]]
-    return np.clip(ideal, -CODE_LIMIT, CODE_LIMIT), at_limit
+    return _clipped(np.rint(first - residues / steps).astype(int))
