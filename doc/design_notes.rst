@@ -108,7 +108,7 @@ Trim bench too long for CI
    440 ns. Now the shorted-input run moves to the ±16 codes after its zero-code window and
    compares two frames of each path with the same cells 16 frames earlier, which cancels the
    cell offsets without a 16-frame average. That run is 505 ns. The residue with the input
-   shorted takes the first four frames of the 46.875 MHz run, against the same cells at zero
+   shorted takes the first two frames of the 46.875 MHz run, against the same cells at zero
    codes, before its tone starts. Each sample now runs in two steps of two runs: the shorted
    and untrimmed runs, then the two trimmed tones. A clean-clone CI run of the first landing
    took 162 minutes with other work beside it.
@@ -376,10 +376,17 @@ False operating point at the crossings
    in the false one), solves again without bypass for the whole run. The whole-circuit decks
    cannot do the same, because the Icarus co-simulation of the pointer logic does not
    survive a second transient in one session: the smoke deck so changed gave no output.
-   The trim bench therefore runs a segment again without bypass where its log shows the
-   false state, and the smoke and crosspath post scripts fail a run whose IREF, NBT or VCAS
-   at 10 ns is more than 10 mV from its settled value. The delay, flatness, codegain and
-   settling decks have no such check yet. The crossed-corner runner runs without bypass.
+   The trim bench and the delay, flatness, codegain and settling benches therefore start
+   ngspice from a script (sugarcap/spicerun.py, and scripts/run_deck.py for a plain deck)
+   that reads the initial solution as soon as ngspice prints it, about a minute into the
+   run, and where it shows the false state stops the run and starts it again without
+   bypass. An earlier form let such a trim segment run to its end before it ran it again,
+   which cost about two and a half runs of that segment. The landing CI of commit 550c5ef,
+   which had that form, did not finish within its two hours; its log does not show which
+   runs started false. The smoke and crosspath post scripts fail a run whose IREF, NBT or VCAS at
+   10 ns is more than 10 mV from its settled value, and the smoke deck stays a plain deck
+   because the crossed-corner runner takes its deck. The crossed-corner runner runs
+   without bypass.
    Without bypass, the smoke and crosspath decks at the five crossings gave:
 
    ================================  ==========  =======  ==============  =======  =======

@@ -205,9 +205,10 @@ from a review of the first whole-circuit cut, its netlists, benches and runs, an
        cross-path decks start from a false operating point.
      - medium
      - The false point comes from device bypass in the operating point. The crossed runs
-       go without bypass. The crosspath deck and the trim bench run again without bypass where
-       IREF shows the false state, and the smoke and crosspath benches fail a run that
-       starts far off. The other whole-circuit decks have no check yet.
+       go without bypass. The crosspath deck, the trim bench and the delay, flatness,
+       codegain and settling benches start again without bypass as soon as the initial
+       solution shows the false state, and the smoke and crosspath benches fail a run that
+       starts far off.
      - smoke and crosspath at the five crossings; design notes, "False operating point at
        the crossings"
    * - 27

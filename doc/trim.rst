@@ -80,7 +80,7 @@ Segment  Input                       Codes               Used for
 3        shorted (both sides 0.9 V)  first-pass codes    residue of the first pass (two
                                                          frames)
 4        21.875 MHz tone             final codes         Fs/8 spur and SNDR after trim
-5        shorted, then 46.875 MHz    final codes         residue after trim (four frames),
+5        shorted, then 46.875 MHz    final codes         residue after trim (two frames),
          tone                                            then SFDR after trim
 =======  ==========================  ==================  =====================================
 
@@ -90,19 +90,19 @@ first cycle, which cancels the first-order transient of the input and output cou
 capacitors. Each segment simulates 425 ns and takes 128 output samples, one per 2.5 ns
 slot, from two frames after VALID rises. Segment 1 runs 505 ns and segment 3 145 ns.
 Segment 5 holds its input
-shorted for the first four frames of samples, starts its tone at 160 ns and takes its
-window from 205 ns, so it runs 525 ns. The 128 samples hold whole cycles of
+shorted for the first two frames of samples, starts its tone at 120 ns and takes its
+window from 165 ns, so it runs 485 ns. The 128 samples hold whole cycles of
 both tones (bins 7 and 15), so a tone averages out of each path's mean. In segment 1 the
 pins move to the calibration codes at 420 ns, just after the window at zero codes ends, and
 the calibration samples start at 460 ns.
 
 A segment whose initial solution shows the false state that device bypass can leave (IREF
-below a quarter of the supply or the outputs below half of it) is run again without
-bypass, which takes about 40 % longer. Segments 1 and 2 run together, then segment 3 alone,
-then segments 4 and 5. Each process runs on one thread,
-with the KLU solver that the harness selects and the device bypass of the configuration, and
-holds about 2 GB. With three samples side by side a trim bench runs six ngspice processes
-at once.
+below a quarter of the supply or the outputs below half of it) is stopped as soon as
+ngspice prints that solution and started again without bypass, which takes about 40 %
+longer. Segments 1 and 2 run together, then segment 3 alone, then segments 4 and 5. Each
+process runs on one thread, with the KLU solver that the harness selects and the device
+bypass of the configuration, and holds about 2 GB. With three samples side by side a trim
+bench runs six ngspice processes at once.
 
 The residue after trim takes four of the 16 cells of each path, that of the first pass two. Each sample of those frames is
 compared with the sample at the same instant of segment 1, which read the same cell at zero

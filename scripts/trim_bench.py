@@ -2,9 +2,7 @@
 
 import os
 import resource
-import subprocess
 import sys
-import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -16,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 from sugarcap import trimbench
 from sugarcap.bench import INPUT_AMPLITUDE, corner_vdd, load, output_samples, report
 from sugarcap.measure import MeasureError, spectrum
+from sugarcap.spicerun import Run, RunError, run_all
 from sugarcap.trim import (CODE_LIMIT, PATHS, TrimError, calibration_codes, chord_steps,
                            second_pass, trim)
 from sugarcap.wave import WaveError
@@ -30,9 +29,6 @@ FRAME = 20e-9
 # at CKA and CKB and read in the following frame, so the last path reads them about
 # 36 ns after the CKL edge.
 SETTLE = 2 * FRAME
-
-# Seconds between checks on the running segments
-POLL = 2
 
 # Gain from the input to the differential output at tt, 1.54 to 1.57 in the first trim runs
 NOMINAL_GAIN = 1.55
@@ -96,95 +92,33 @@ class Bench:
                          for name in PARENTS]
         self.harness = trimbench.resolve_include(ROOT / HARNESS, ROOT, common, run_folder)
 
-    def start(self, segment, bypass=True):
-        """Write the deck of a segment and start ngspice on it."""
-        folder = self.folder / f"segment{segment.number}"
-        folder.mkdir(parents=True, exist_ok=True)
+    def segment_run(self, segment):
+        """Write the deck of a segment; its run starts again without bypass where it starts false."""
         deck = trimbench.segment_deck(self.header, self.netlist, self.includes, self.harness,
                                       segment.amplitude, segment.freq, segment.codes,
-                                      segment.later, segment.stop, segment.tone_on, bypass)
+                                      segment.later, segment.stop, segment.tone_on)
 
         # Check that the decks differ in parameters alone
         trimbench.check_same_devices([*self.decks, deck])
         self.decks.append(deck)
-        (folder / "deck.sp").write_text(deck)
+        folder = self.folder / f"segment{segment.number}"
+        folder.mkdir(parents=True, exist_ok=True)
         (folder / "trim.txt").unlink(missing_ok=True)
 
         codes = " ".join(f"{code:+d}" for code in segment.codes)
         if segment.later is not None:
             later = " ".join(f"{code:+d}" for code in segment.later)
             codes += f", then {later} from {trimbench.CODE_SWITCH * 1e9:.0f} ns"
-        say(f"segment {segment.number}, {segment.label}, codes {codes}: started"
-            + ("" if bypass else ", without device bypass"))
-        with open(folder / "ngspice.log", "w") as log:
-            process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder,
-                                       stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
-        return process, time.monotonic()
+        say(f"segment {segment.number}, {segment.label}, codes {codes}: started")
+        return Run(folder, deck, self.vdd, f"segment {segment.number}", say)
 
     def run(self, *segments):
-        """Run segments side by side and measure each.
+        """Run segments side by side and measure each."""
+        texts = run_all([self.segment_run(segment) for segment in segments])
+        return [self.measure(segment, text) for segment, text in zip(segments, texts)]
 
-        A segment that started in the false operating point is run again without device
-        bypass, which costs about 40 % more time.
-        """
-        codes = self.simulate(segments, bypass=True)
-        again = [index for index, (segment, code) in enumerate(zip(segments, codes))
-                 if code == 0 and self.false_start(segment)]
-        if again:
-            retried = self.simulate([segments[index] for index in again], bypass=False)
-            for index, code in zip(again, retried):
-                codes[index] = code
-        return [self.measure(segment, code) for segment, code in zip(segments, codes)
-                if code is not None]
-
-    def false_start(self, segment):
-        """True where the segment's log shows the false operating point."""
-        text = (self.folder / f"segment{segment.number}" / "ngspice.log").read_text(errors="replace")
-        try:
-            trimbench.check_start(text, self.vdd)
-        except trimbench.TrimBenchError as error:
-            say(f"segment {segment.number}: {error}; running it again without device bypass")
-            return True
-        return False
-
-    def simulate(self, segments, bypass):
-        """Run segments side by side; their exit codes, None for a run stopped early."""
-        started = []
-        codes = [None] * len(segments)
-        try:
-            for segment in segments:
-                started.append(self.start(segment, bypass))
-
-            # Wait for both, but stop at the first failure rather than finish its partner
-            while None in codes and not any(codes):
-                time.sleep(POLL)
-                for index, (process, begun) in enumerate(started):
-                    if codes[index] is None and process.poll() is not None:
-                        codes[index] = process.returncode
-                        say(f"segment {segments[index].number}: ngspice finished with exit code "
-                            f"{process.returncode} after {time.monotonic() - begun:.0f} s")
-        finally:
-            for process, _ in started:
-                if process.poll() is None:
-                    process.kill()
-                    process.wait()
-        return codes
-
-    def measure(self, segment, exit_code):
-        folder = self.folder / f"segment{segment.number}"
+    def measure(self, segment, text):
         name = f"segment {segment.number}"
-        text = (folder / "ngspice.log").read_text(errors="replace")
-
-        # Check the run
-        errors = trimbench.log_errors(text)
-        if exit_code < 0:
-            raise trimbench.TrimBenchError(
-                f"{name}: ngspice was killed by signal {-exit_code}; see {folder / 'ngspice.log'}")
-        if exit_code != 0 or errors:
-            first = errors[0] if errors else "no message"
-            raise trimbench.TrimBenchError(
-                f"{name}: ngspice exited with {exit_code} ({first}); see {folder / 'ngspice.log'}")
-        trimbench.check_start(text, self.vdd)
         if "transient op" in text.lower():
             say(f"{name}: the operating point converged only through the transient fallback")
 
@@ -300,7 +234,7 @@ def main():
         say(f"path {path}: its chord disagrees with its calibration step by more than a factor "
             f"of 1.5, so the second pass takes the calibration step")
 
-    # Measure the trimmed tones; the second one starts late, after four frames that read the
+    # Measure the trimmed tones; the second one starts late, after two frames that read the
     # residue with the input shorted
     low, high = bench.run(
         Segment(4, "trimmed 21.875 MHz tone", INPUT_AMPLITUDE / 2, LOW_TONE, final, LOW_BIN),
@@ -366,6 +300,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (trimbench.TrimBenchError, TrimError, MeasureError, WaveError, OSError) as error:
+    except (RunError, TrimError, MeasureError, WaveError, OSError) as error:
         print(f"trim: failed: {error}", file=sys.stderr, flush=True)
         sys.exit(1)

@@ -8,6 +8,7 @@ import numpy as np
 
 from .frames import rising_edges
 from .model import fs8_spur_dbc
+from .spicerun import RunError
 from .trim import CODE_LIMIT, PATHS, encode, path_offsets
 
 SAMPLES = 128
@@ -28,12 +29,12 @@ CAL_STOP = 505e-9
 REFINE_SAMPLES = 16
 REFINE_STOP = 145e-9
 
-# The 46.875 MHz segment first holds its input shorted for four frames at the final codes,
-# which read four of each path's cells, then starts its tone. Its window follows the ramp.
-RESIDUE_SAMPLES = 32
-LATE_TONE_ON = 160e-9
-LATE_WINDOW = 205e-9
-LATE_STOP = 525e-9
+# The 46.875 MHz segment first holds its input shorted for two frames at the final codes,
+# which read two of each path's cells, then starts its tone. Its window follows the ramp.
+RESIDUE_SAMPLES = 16
+LATE_TONE_ON = 120e-9
+LATE_WINDOW = 165e-9
+LATE_STOP = 485e-9
 
 # Trim step referred to the differential input at tt
 INPUT_LSB = 0.5e-3
@@ -50,14 +51,9 @@ PARAMETER_LINE = re.compile(r"^\s*\.param\s", re.I)
 _INCLUDE = re.compile(r"""^\s*\.include\s+["']?([^"'\s]+)["']?\s*$""", re.I)
 _ROOT = re.compile(r"\$\{ROOT\}|\$ROOT\b")
 _ROOT_PATH = re.compile(r"(?:\$\{ROOT\}|\$ROOT\b)/([^\"'\s\]]+)")
-_LOG_ERROR = re.compile(
-    r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
-    r"could not find|unable to open|no such vector|failed!|undefined parameter|"
-    r"too (few|many) parameters for subcircuit|unknown subckt",
-    re.I)
 
 
-class TrimBenchError(ValueError):
+class TrimBenchError(RunError):
     """A trim bench step that cannot give its result."""
 
 
@@ -140,45 +136,6 @@ def read_measures(text, names):
         if not np.isfinite(values[name]):
             raise TrimBenchError(f"measure {name} is not finite")
     return values
-
-
-def start_levels(text, names=("iref", "outp", "outn")):
-    """Node voltages of the initial transient solution that ngspice prints in its log."""
-    tables = re.findall(r"Initial Transient Solution\s*\n-+\s*\n(.*?)(?:\n\s*\n|\Z)", text, re.S)
-    if not tables:
-        raise TrimBenchError("the log holds no initial transient solution")
-    levels = {}
-    for line in tables[-1].splitlines():
-        fields = line.split()
-        if len(fields) == 2 and fields[0].lower() in names:
-            try:
-                levels[fields[0].lower()] = float(fields[1])
-            except ValueError:
-                raise TrimBenchError(f"initial solution line {line.strip()!r} is garbled") from None
-    missing = [name for name in names if name not in levels]
-    if missing:
-        raise TrimBenchError(f"the initial solution lacks {', '.join(missing)}")
-    return levels
-
-
-def check_start(text, vdd):
-    """Fail a run whose operating point is the false state: IREF near 0 V or the outputs low.
-
-    The reference diode sits near 0.8 V and the outputs near 1.5 V in a true start.
-    """
-    levels = start_levels(text)
-    if not 0.25 * vdd < levels["iref"] < 0.75 * vdd:
-        raise TrimBenchError(f"IREF starts at {levels['iref']:.3g} V, so the operating point is false")
-    for name in ("outp", "outn"):
-        if levels[name] < 0.5 * vdd:
-            raise TrimBenchError(
-                f"{name.upper()} starts at {levels[name]:.3g} V, so the operating point is false")
-    return levels
-
-
-def log_errors(text):
-    """Lines of an ngspice log that void its run."""
-    return [line.strip() for line in text.splitlines() if _LOG_ERROR.search(line)]
 
 
 def valid_from(t, valid, threshold):
@@ -296,12 +253,11 @@ def check_same_devices(decks):
 
 
 def segment_deck(header, netlist, includes, harness, amplitude, freq, codes, later=None,
-                 stop=STOP, tone_on=TONE_ON, bypass=True):
+                 stop=STOP, tone_on=TONE_ON):
     """Deck of one segment: the circuit at code 1 with the given input tone and trim codes.
 
-    The codes move to later at CODE_SWITCH, where later is given. With bypass False the run
-    goes without device bypass, which the bench uses again on a run that started in the
-    false state that bypass can leave.
+    The codes move to later at CODE_SWITCH, where later is given. Device bypass is set in
+    its own line, so that a run can start again without it.
     """
     pins = pin_parameters(codes)
     late_pins = pin_parameters(codes if later is None else later)
@@ -335,7 +291,7 @@ def segment_deck(header, netlist, includes, harness, amplitude, freq, codes, lat
     lines += ["", ".control", "set num_threads=1", "save v(outp) v(outn) v(ckl) v(valid)"]
     for path in range(PATHS):
         lines.append("save " + " ".join(f"v({name})" for name, _ in pins[7 * path:7 * path + 7]))
-    lines += [f"option bypass={int(bool(bypass))}", f"tran 50p {stop:.6g}"]
+    lines += ["option bypass=1", f"tran 50p {stop:.6g}"]
     lines += [f"meas tran {pin_measure(name)} find v({name}) at={PIN_TIME:.6g}" for name, _ in pins]
     lines += [f"meas tran {pin_measure(name, late=True)} find v({name}) at={stop - 1e-9:.6g}"
               for name, _ in pins]

@@ -10,10 +10,11 @@ import pytest
 from sugarcap.measure import spectrum
 from sugarcap.trim import encode
 from sugarcap.trimbench import (
-    CAL_STOP, CODE_SWITCH, SAMPLES, STOP, TrimBenchError, carrier_amplitude, check_pins, check_start,
-    check_same_devices, compare_draws, draw_tolerance, log_errors, model_error_db, nominal_step, paths_at_limit,
+    CAL_STOP, CODE_SWITCH, SAMPLES, STOP, TrimBenchError, carrier_amplitude, check_pins,
+    check_same_devices, compare_draws, draw_tolerance, model_error_db, nominal_step, paths_at_limit,
     pin_measure, pin_parameters, predicted_residuals, read_measures, resolve_include,
-    paired_change, same_cell_change, segment_deck, start_levels, valid_from, window_offsets)
+    paired_change, same_cell_change, segment_deck, valid_from, window_offsets)
+from sugarcap.spicerun import log_errors, without_bypass
 from sugarcap.wave import read_wrdata
 
 OFFSETS = np.array([4.0, -3.0, 1.5, 0.0, -7.0, 2.5, 6.0, -4.0]) * 1e-3
@@ -98,25 +99,6 @@ def test_read_measures_takes_each_value():
 def test_read_measures_fails_on_a_missing_or_garbled_value(text):
     with pytest.raises(TrimBenchError, match="measure pin_t0_"):
         read_measures(text, ["pin_t0_0", "pin_t0_1"])
-
-
-def test_log_errors_pass_a_clean_log():
-    assert log_errors(LOG) == []
-
-
-@pytest.mark.parametrize(
-    "line",
-    [
-        "Error: unknown subckt: xdut",
-        "doAnalyses: TRAN:  Timestep too small; time = 1.2e-07",
-        "tran simulation(s) aborted",
-        "Error: Could not find include file benches/trim_pins.sp",
-        "meas tran pin_t0_0 find v(t0_0) at=1e-07 failed!",
-        "ERROR: fatal error in ngspice, exit(1)",
-    ],
-)
-def test_log_errors_catch_a_failed_run(line):
-    assert log_errors(LOG + line + "\n") == [line]
 
 
 # VALID
@@ -515,43 +497,13 @@ def test_ngspice_takes_the_codes_over_the_harness_defaults(tmp_path):
     assert np.min(difference) == pytest.approx(-0.1, rel=1e-3)
 
 
-# Start check
-
-CASES = Path(__file__).parent / "cases"
-
-
-def test_check_start_passes_a_true_operating_point():
-    levels = check_start((CASES / "trim_start_true.log").read_text(), 1.8)
-    assert levels == {"iref": pytest.approx(0.825749), "outp": pytest.approx(1.4566),
-                      "outn": pytest.approx(1.54421)}
-
-
-def test_check_start_fails_the_false_operating_point():
-    with pytest.raises(TrimBenchError, match="IREF starts at 0.0111 V"):
-        check_start((CASES / "trim_start_false.log").read_text(), 1.8)
-
+# Device bypass
 
 def test_segment_deck_can_run_without_bypass():
-    args = ("/h", "/n", [], "/a", 0.0, 21.875e6, [0] * 8)
-    with_bypass = segment_deck(*args).splitlines()
-    without = segment_deck(*args, bypass=False).splitlines()
-    assert "option bypass=1" in with_bypass and "option bypass=0" in without
+    deck = segment_deck("/h", "/n", [], "/a", 0.0, 21.875e6, [0] * 8)
+    without = without_bypass(deck).splitlines()
+    assert "option bypass=1" in deck.splitlines() and "option bypass=0" in without
+    assert "option bypass=1" not in without
     assert without.index("option bypass=0") < next(
         number for number, line in enumerate(without) if line.startswith("tran "))
-    check_same_devices([segment_deck(*args), segment_deck(*args, bypass=False)])
-
-
-def test_check_start_fails_low_outputs_with_a_true_reference():
-    text = (CASES / "trim_start_true.log").read_text().replace("1.54421", "0.07")
-    with pytest.raises(TrimBenchError, match="OUTN starts at 0.07 V"):
-        check_start(text, 1.8)
-
-
-@pytest.mark.parametrize(
-    "text",
-    ["", "Initial Transient Solution\n---\n\nvdd 1.8\n\n",
-     (CASES / "trim_start_true.log").read_text().replace("0.825749", "0.8x")],
-)
-def test_start_levels_fail_on_a_missing_or_garbled_table(text):
-    with pytest.raises(TrimBenchError):
-        start_levels(text)
+    check_same_devices([deck, without_bypass(deck)])
