@@ -183,6 +183,25 @@ False operating point in the trim runs
    whose harness held the clock generator's reset chain by .ic instead, still started the
    delay run at ff_hot and the first-pass run of trim sample 1 in the false state.
 
+Path offsets are not DC offsets (open)
+   The model's offsets were meant to come from a DC bench of the same top level, which
+   draws the same mismatch device by device (scripts/offset_bench.py): every path's buffer,
+   one cell, its read inverter and the read bus load, 16 operating points for the 16 rows,
+   referred to the output by an AC gain from read bus 0. Six threshold shifts printed by
+   both decks agreed in every sample, and the ±16 calibration codes moved each path by the
+   same amount within 1.9 mV of 13 to 15 mV, so the draws, the path numbering, the sign
+   and the gain are right. The zero-code offsets are not: their correlation with the
+   whole circuit's was −0.26 for sample 1 of an earlier trim run (schematic bank, shorted
+   offsets) and 0.45, −0.03 and 0.23 for the three samples of the CI run of commit 72baa96
+   (extracted bank, path means of the untrimmed tone), and the model spur from the block
+   offsets missed the transistor spur by −0.3, −0.6, −0.4 and −6.2 dB. The path offsets of
+   the running circuit therefore come mostly from what the operating points leave out:
+   the samplers' charge injection, the buffers' switching and stage 3. That is inferred,
+   not probed. The trim bench keeps computing ``model_error_db`` from its own shorted
+   offsets, which checks the spur arithmetic only, and a model taken from block runs is
+   listed in signoff/pending. The next attempt takes the offsets from a transient block
+   run of the bank (benches/bank_paths.sp) with the same draws.
+
 Stage-2 settling row met with the changed bench
    The settling bench now raises its tone over one cycle, runs 35.9375 MHz instead of
    48.4375 MHz and fits 64 samples instead of 128, which takes its run from 722 to 562 ns.

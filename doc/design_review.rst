@@ -4,8 +4,8 @@ Design review
 The table lists the faults found in the plan before design started. Each was shown with a
 concrete failing case, and each row gives the fix taken and the run that covers it. Rows 12
 and 13 came from a second reading of the plan against the specification. Rows 14 to 24 came
-from a review of the first whole-circuit cut, its netlists, benches and runs, and rows 25 to
-28 from the drawn bank and the crossed corners.
+from a review of the first whole-circuit cut, its netlists, benches and runs. Rows 25 to 28
+came from the drawn bank and the crossed corners, and row 29 from the model bench.
 
 .. list-table::
    :header-rows: 1
@@ -79,8 +79,10 @@ from a review of the first whole-circuit cut, its netlists, benches and runs, an
        coupling corners.
      - medium
      - The figure is the output noise from DC to 200 MHz over the square of the mid-band
-       gain, budgeted at 400 µV.
-     - noise row (not built yet, listed in signoff/pending)
+       gain, budgeted at 400 µV. The noise bench runs .noise in the track, write and read
+       phases at 85 °C with the bias resistors in, refers the read and output stages through
+       the sinc of the hold, and adds the kT/C of both sampling stages.
+     - noise row at every corner (scripts/noise_bench.py), small_hold_cap fault
    * - 10
      - 300 Ω of poly load at its high corner with 1 pF puts the output pole near 410 MHz at
        ss_cold.
@@ -228,3 +230,13 @@ from a review of the first whole-circuit cut, its netlists, benches and runs, an
        own wiring is not mended yet.
      - crosspath bench, extracted: trim_crosstalk and trim_monotonic listed in
        signoff/pending
+   * - 29
+     - model_agreement feeds the model with the path offsets of the whole circuit's own
+       shorted-input run, so it checks the spur arithmetic and never the model's offsets.
+     - high
+     - A DC block bench of the same top level draws the same mismatch and reads each path's
+       offset through buffer, cell and read inverter over the 16 rows. Its offsets do not
+       follow the running circuit's (correlation −0.26 to 0.45 in four samples), so the
+       trim bench keeps the old figure until a transient block run of the bank replaces
+       the DC one.
+     - scripts/offset_bench.py on trim runs; model_from_blocks in signoff/pending

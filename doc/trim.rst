@@ -104,7 +104,7 @@ process runs on one thread, with the KLU solver that the harness selects and the
 bypass of the configuration, and holds about 2 GB. With three samples side by side a trim
 bench runs six ngspice processes at once.
 
-The residue after trim takes four of the 16 cells of each path, that of the first pass two. Each sample of those frames is
+The residue after trim and that of the first pass each take two of the 16 cells of each path. Each sample of those frames is
 compared with the sample at the same instant of segment 1, which read the same cell at zero
 codes, so the cell offsets cancel. What remains is the spread of the read gain between
 cells times the code's change, about 0.1 to 0.2 mV for the largest codes.
@@ -125,6 +125,57 @@ offset or 1 mV where that is larger. Independent draws differ by about 1.4 times
 offset. A miss is counted in ``draw_misses`` rather than stopping the bench, because a tone
 that moves the path means also misses, and that is a fault of the circuit to be shown, not
 hidden.
+
+Block offsets
+-------------
+
+The model's pre-trim spur should come from path offsets of the blocks alone, so that it never
+sees the output of the whole circuit. ``scripts/offset_bench.py`` reads them for the sample
+of an earlier trim run, but the trim bench does not run it yet, and ``model_error_db``
+still takes the offsets of segment 1. The block offset deck contains the same top level,
+instance by instance and in the same order, with the same header and cells, so ngspice draws
+the same mismatch for every device. The clock generator and the row drivers stay in place
+for their draws, but the nets they drive are cut from them and held by DC sources:
+
+======================================  =====  ============================================
+Nets                                    Level  Effect
+======================================  =====  ============================================
+``P0`` to ``P7``, ``EN0`` to ``EN7``    vdd    samplers track, buffers on
+``CKA``, ``CKB``                        vdd    code latches transparent
+their complements                       0
+``AWr``, ``ARr``, ``BWr``, ``BRr``      vdd    row r written and read in every path
+the same nets of other rows             0
+``T0``                                  vdd    stage 3 passes path 0 to the output
+``T1`` to ``T7``, ``CKL``               0
+======================================  =====  ============================================
+
+The input is shorted at 0.9 V through the input buffer, the trim codes are zero and the
+bias block runs from its 10 µA reference, as in segment 1. Each path's sample therefore
+passes through its buffer, one cell, that cell's read inverter and the read bus load of the
+array. The deck takes one operating point for each of the 16 rows, and a path's offset is
+its read-bus difference (``RDP`` less ``RDN``) averaged over the rows. The offsets are
+referred to the output by the gain from read bus 0 to the differential output, taken from
+an AC analysis of the same deck at 21.875 MHz, and are taken relative to the mean of the
+eight paths like those of segment 1. A phase above 10° stops the run, because the gain is
+then not flat.
+
+A second deck holds every line of the segment decks ahead of their ``.control`` block and
+prints the threshold shift (``delvto``) of six transistors: the first of the top level, a
+buffer transistor of paths 0 and 5, a read inverter transistor of paths 1 and 6, and the
+last transistor of the output amplifier. The block deck prints the same six, and the run
+stops unless every pair agrees to the printed six digits. To read the block offsets of an
+earlier trim run, give its sample folder and a folder for the decks (the first must hold
+``segment1/deck.sp``):
+
+.. code-block:: sh
+
+   python3 scripts/offset_bench.py build/signoff/delayline/spec/trim/tt_sample_1 /tmp/offsets
+
+The draws coincide, and the ±16 calibration codes move the paths by the same amount in the
+block deck as in the whole circuit (within 1.9 mV of 13 to 15 mV). The zero-code offsets do
+not: their correlation with the whole circuit's offsets was −0.26, 0.45, −0.03 and 0.23 in
+four samples, and the model spur from the block offsets missed the transistor spur by
+−6.2 dB in one of them (design notes, "Path offsets are not DC offsets").
 
 Running the bench
 -----------------
@@ -183,7 +234,8 @@ Figure                  Segment  Meaning                                        
 
 All spurs are in dBc and come from the 128-point spectrum of the held samples, taking the
 largest of bins 16, 32, 48 and 64. The model spur is computed from the segment 1 path
-offsets and the segment 2 carrier amplitude. ``sfdr_db`` is a stretch row. The limits of
+offsets and the segment 2 carrier amplitude, so it checks the model's spur arithmetic but
+not its offsets. ``sfdr_db`` is a stretch row. The limits of
 ``trimmed_sndr_db`` and ``draw_misses`` are the project's own rows.
 
 The bench exits with an error, and prints no figures, when an ngspice run fails, a trim pin

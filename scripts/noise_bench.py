@@ -391,6 +391,10 @@ def main():
             if not contributions[group] > 0:
                 raise NoiseError(f"{name}: {group} makes no noise")
 
+    # Check that the poly bias resistors are noisy in .noise
+    say(f"poly bias resistors (res_high_po) checked: "
+        f"{contributions['input bias resistors'] * 1e6:.1f} uV rms, not silent")
+
     # Add the kT/C of the two sampling stages
     kelvin = temp + zero_Celsius
     capacitance = {key: results["track"][0][f"{key}_f"] for key in ("sampler", "storage")}
@@ -405,7 +409,8 @@ def main():
     total = combine_noise(contributions) * 1e6
     if not np.isfinite(total):
         raise NoiseError("the total noise is not finite")
-    say(f"DC to {BAND / 1e6:g} MHz at {temp:g} C, referred through the mid-band gains")
+    say(f"DC to {BAND / 1e6:g} MHz at {temp:g} C, referred through the mid-band gains; an "
+        "estimate from .noise and kT/C, since ngspice has no periodic noise analysis")
     print(f"input_noise_uv = {total:.6g}", flush=True)
 
 

@@ -144,6 +144,12 @@ class Run:
 
     def result(self):
         """The log of a finished run; fails where ngspice failed or the start is false."""
+        text = self.finished_log()
+        check_start(text, self.vdd)
+        return text
+
+    def finished_log(self):
+        """The log of a finished run; fails where ngspice failed."""
         code = self.process.poll()
         if code is None:
             raise RunError(f"{self.label}: ngspice is still running")
@@ -154,7 +160,6 @@ class Run:
         if code != 0 or errors:
             first = errors[0] if errors else "no message"
             raise RunError(f"{self.label}: ngspice exited with {code} ({first}); see {self.log}")
-        check_start(text, self.vdd)
         return text
 
 
