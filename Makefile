@@ -45,11 +45,11 @@ crossed: rtl
 	$(PYTHON) scripts/crossed_corners.py
 
 # Every configuration in signoff/, the locked limits files aside. The whole circuit takes
-# seven runs at once. The three trim samples take a slot each and run two simulations each,
-# so at most ten whole-circuit simulations of 2 GB run, which leaves about 3 GB of the 23 GB
-# for the drawn blocks' own configurations. Those run beside it on one slot each and print
-# their logs at the end. The seventh slot lets the long project runs start before the trim
-# runs end.
+# six runs at once. The three trim samples take a slot each and run two simulations each,
+# so at most nine whole-circuit simulations of 2 GB run beside the drawn blocks' own
+# configurations, which run on one slot each and print their logs at the end. A seventh
+# slot made every simulation about 17 % slower (4.8 against 4.1 CPU s per simulated ns),
+# which more than ate what it gained.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCK_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
 
@@ -60,7 +60,7 @@ signoff: rtl extract
 	  pids="$$pids $$!"; \
 	done; \
 	echo "signoff run $(CONFIG)"; \
-	signoff run -j 7 $(CONFIG) || status=1; \
+	signoff run -j 6 $(CONFIG) || status=1; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(BLOCK_CONFIGS); do \
 	  echo "signoff run $$config"; \

@@ -398,8 +398,13 @@ False operating point at the crossings
    The trim bench and the delay, flatness, codegain and settling benches therefore start
    ngspice from a script (sugarcap/spicerun.py, and scripts/run_deck.py for a plain deck)
    that reads the initial solution as soon as ngspice prints it, about a minute into the
-   run, and where it shows the false state stops the run and starts it again without
-   bypass. An earlier form let such a trim segment run to its end before it ran it again,
+   run, and where it shows the false state stops the run and starts it again with 400
+   Newton iterations for the operating point in place of 100 (option itl1), and without
+   bypass if that starts false too. In the CI run of commit 2d3c135 the three trimmed
+   segments of sample 2 started false every time and ran 40 % slower without bypass. The
+   same three decks started true with bypass and itl1=400: the longer plain Newton solve
+   converged without the gmin stepping that ends in the false state (runs of 0.05 ns, with
+   the deck as written false again as a control). An earlier form let such a trim segment run to its end before it ran it again,
    which cost about two and a half runs of that segment. The landing CI of commit 550c5ef,
    which had that form, did not finish within its two hours; its log does not show which
    runs started false. The smoke and crosspath post scripts fail a run whose IREF, NBT or VCAS at

@@ -98,8 +98,9 @@ the calibration samples start at 460 ns.
 
 A segment whose initial solution shows the false state that device bypass can leave (IREF
 below a quarter of the supply or the outputs below half of it) is stopped as soon as
-ngspice prints that solution and started again without bypass, which takes about 40 %
-longer. Segments 1 and 2 run together, then segment 3 alone, then segments 4 and 5. Each
+ngspice prints that solution and started again with 400 Newton iterations for the
+operating point in place of 100 (option itl1), and if that starts false too, without
+bypass, which takes about 40 % longer. Segments 1 and 2 run together, then segment 3 alone, then segments 4 and 5. Each
 process runs on one thread, with the KLU solver that the harness selects and the device
 bypass of the configuration, and holds about 2 GB. With three samples side by side a trim
 bench runs six ngspice processes at once.

@@ -18,6 +18,12 @@ _LOG_ERROR = re.compile(
 # Seconds between looks at a running simulation
 POLL = 2
 
+# Iteration limit of the plain Newton solve of the operating point, on a second try
+NEWTON_ITERATIONS = 400
+
+# Ways to start a run: as written, with a longer Newton solve, then without device bypass
+STARTS = ("as written", "with a longer Newton solve of the operating point", "without device bypass")
+
 
 class RunError(ValueError):
     """An ngspice run that cannot give its result."""
@@ -67,27 +73,42 @@ def log_errors(text):
     return [line.strip() for line in text.splitlines() if _LOG_ERROR.search(line)]
 
 
-def without_bypass(deck):
-    """The deck with device bypass off for its transient run."""
-    if _BYPASS.search(deck):
-        return _BYPASS.sub("option bypass=0", deck)
+def _before_tran(deck, option):
+    """The deck with an option line set just before its transient run."""
     lines = deck.splitlines()
     control = False
     for number, line in enumerate(lines):
         if line.strip().lower() == ".control":
             control = True
         elif control and _TRAN.match(line):
-            return "\n".join([*lines[:number], "option bypass=0", *lines[number:]]) + "\n"
+            return "\n".join([*lines[:number], option, *lines[number:]]) + "\n"
     raise RunError("the deck has no tran line in a .control block")
+
+
+def longer_newton(deck):
+    """The deck with room for the plain Newton solve of the operating point.
+
+    With 400 iterations in place of 100, the operating point of the decks that fell into
+    the false state converged without gmin stepping, where that state arises.
+    """
+    return _before_tran(deck, f"option itl1={NEWTON_ITERATIONS}")
+
+
+def without_bypass(deck):
+    """The deck with device bypass off for its transient run."""
+    if _BYPASS.search(deck):
+        return _BYPASS.sub("option bypass=0", deck)
+    return _before_tran(deck, "option bypass=0")
 
 
 class Run:
     """One ngspice run of a deck with a checked start.
 
-    Device bypass can leave the operating point in a false state (IREF near 0 V, the clock
-    generator at mid-rail), and which deck falls into it changes with any edit. The run is
-    stopped as soon as its initial solution shows that state and started again without
-    bypass, which costs about 40 % more time.
+    Gmin stepping with device bypass can leave the operating point in a false state (IREF
+    near 0 V, the clock generator at mid-rail), and which deck falls into it changes with
+    any edit. The run is stopped as soon as its initial solution shows that state and
+    started again with a longer Newton solve of the operating point, and if that starts
+    false too, without bypass, which costs about 40 % more time.
     """
 
     def __init__(self, folder, deck, vdd, label, say, log="ngspice.log", deck_name="deck.sp"):
@@ -99,15 +120,20 @@ class Run:
         self.log = self.folder / log
         self.deck_name = deck_name
         self.process = None
-        self.bypass = True
+        self.attempt = 0
         self.checked = False
         self.begun = None
 
-    def start(self, bypass=True):
-        self.bypass = bypass
+    def start(self, attempt=0):
+        self.attempt = attempt
         self.checked = False
         self.folder.mkdir(parents=True, exist_ok=True)
-        (self.folder / self.deck_name).write_text(self.deck if bypass else without_bypass(self.deck))
+        deck = self.deck
+        if attempt >= 1:
+            deck = longer_newton(deck)
+        if attempt >= 2:
+            deck = without_bypass(deck)
+        (self.folder / self.deck_name).write_text(deck)
         with open(self.log, "w") as log:
             self.process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", self.deck_name],
                                             cwd=self.folder, stdin=subprocess.DEVNULL, stdout=log,
@@ -124,16 +150,17 @@ class Run:
                 try:
                     check_start(text, self.vdd)
                 except RunError as error:
-                    if self.bypass:
-                        self.say(f"{self.label}: {error}; starting it again without device bypass")
+                    if self.attempt + 1 < len(STARTS):
+                        self.say(f"{self.label}: {error}; starting it again "
+                                 f"{STARTS[self.attempt + 1]}")
                         self.kill()
-                        self.start(bypass=False)
+                        self.start(self.attempt + 1)
                         return None
         code = self.process.poll()
         if code is not None and self.begun is not None:
             self.say(f"{self.label}: ngspice finished with exit code {code} after "
                      f"{time.monotonic() - self.begun:.0f} s"
-                     + ("" if self.bypass else ", without device bypass"))
+                     + ("" if self.attempt == 0 else f", {STARTS[self.attempt]}"))
             self.begun = None
         return code
 

@@ -6,8 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from sugarcap.spicerun import (Run, RunError, check_start, log_errors, run_all, start_levels,
-                               start_printed, without_bypass)
+from sugarcap.spicerun import (Run, RunError, check_start, log_errors, longer_newton, run_all,
+                               start_levels, start_printed, without_bypass)
 
 CASES = Path(__file__).parent / "cases"
 TRUE_LOG = (CASES / "trim_start_true.log").read_text()
@@ -103,35 +103,59 @@ def test_without_bypass_fails_without_a_transient_run():
         without_bypass(DECK.replace("tran 50p 10n", "op"))
 
 
+def test_longer_newton_sets_the_limit_before_the_run_and_keeps_bypass():
+    deck = DECK.replace("tran 50p", "option bypass=1\ntran 50p")
+    lines = longer_newton(deck).splitlines()
+    assert lines.index("option itl1=400") == lines.index("tran 50p 10n") - 1
+    assert "option bypass=1" in lines
+    with pytest.raises(RunError, match="no tran line"):
+        longer_newton(DECK.replace("tran 50p 10n", "op"))
+
+
 # Runs, with a stand-in ngspice that starts false wherever bypass is on
 
 STAND_IN = """#!/bin/sh
-if grep -q "option bypass=0" "$2"; then cat {true}; else cat {false}; fi
+if grep -q "{cure}" "$2"; then cat {true}; else cat {false}; fi
 echo
 sleep {seconds}
 exit {code}
 """
 
 
-def stand_in(tmp_path, monkeypatch, seconds=0, code=0):
+def stand_in(tmp_path, monkeypatch, seconds=0, code=0, cure="option bypass=0"):
     tools = tmp_path / "tools"
     tools.mkdir()
     script = tools / "ngspice"
     script.write_text(STAND_IN.format(true=CASES / "trim_start_true.log",
                                       false=CASES / "trim_start_false.log",
-                                      seconds=seconds, code=code))
+                                      seconds=seconds, code=code, cure=cure))
     script.chmod(script.stat().st_mode | stat.S_IEXEC)
     monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
     monkeypatch.setattr("sugarcap.spicerun.POLL", 0.05)
 
 
-def test_a_false_start_runs_again_without_bypass(tmp_path, monkeypatch):
+def test_a_false_start_tries_a_longer_newton_solve_then_no_bypass(tmp_path, monkeypatch):
     stand_in(tmp_path, monkeypatch, seconds=1)
     said = []
     text, = run_all([Run(tmp_path / "run", DECK, 1.8, "bench", said.append)])
     assert check_start(text, 1.8)["iref"] == pytest.approx(0.825749)
-    assert "option bypass=0" in (tmp_path / "run" / "deck.sp").read_text()
-    assert any("starting it again without device bypass" in line for line in said)
+    deck = (tmp_path / "run" / "deck.sp").read_text()
+    assert "option bypass=0" in deck and "option itl1=400" in deck
+    again = [line for line in said if "starting it again" in line]
+    assert len(again) == 2
+    assert "longer Newton" in again[0] and "without device bypass" in again[1]
+
+
+def test_a_longer_newton_solve_that_starts_true_keeps_bypass(tmp_path, monkeypatch):
+    stand_in(tmp_path, monkeypatch, seconds=1, cure="option itl1=400")
+    deck = DECK.replace("tran 50p", "option bypass=1\ntran 50p")
+    said = []
+    text, = run_all([Run(tmp_path / "run", deck, 1.8, "bench", said.append)])
+    assert check_start(text, 1.8)["iref"] == pytest.approx(0.825749)
+    written = (tmp_path / "run" / "deck.sp").read_text()
+    assert "option itl1=400" in written and "option bypass=1" in written
+    assert "option bypass=0" not in written
+    assert sum("starting it again" in line for line in said) == 1
 
 
 def test_a_true_start_keeps_bypass(tmp_path, monkeypatch):

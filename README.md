@@ -224,6 +224,7 @@ that it is a deliberate test bug.
 |---|---|---|---|
 | tests/faults/two_tokens.patch | ring flip-flop 4 set in reset like the first stage, so two tokens circulate | reset_release | token error 1.007 at tt (`signoff sim` of a patched copy, schematic) |
 | tests/faults/early_valid.patch | VALID one frame early in the pointer logic | logic_bench | 138 failed checks (`bash scripts/logic_bench.sh`) |
+| tests/faults/small_hold_cap.patch | both hold capacitors of the storage cell typed 1.565 µm wide instead of 15.65 µm, so each holds about 54 fF | noise | 633 µV at tt (`signoff sim` of a patched copy, extracted bank) |
 | tests/faults/spine_via.patch | the via3 at each spine tap of the bank layout left out, so the paths' shared nets lose their pins | lvs of signoff/sampler_bank.toml | LVS fails on shorted ports (`signoff run signoff/sampler_bank.toml`, fault run) |
 
 ## Documents
@@ -233,4 +234,5 @@ that it is a deliberate test bug.
 | doc/design_review.rst | faults found in the plan, with their fixes and the runs that cover them |
 | doc/design_notes.rst | design failures met while building, with cause and fix, and the front-end figures |
 | doc/logic.rst | the pointer logic, its testbenches and its flow |
-| doc/trim.rst | the offset trim procedure and its bench |
+| doc/datasheet.rst | the user's view: ports, operating conditions, results per corner, noise, power and area |
+| doc/trim.rst | the offset trim procedure and its bench, and the block offset tool |
