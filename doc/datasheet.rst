@@ -69,3 +69,170 @@ Code                        1 to 16
 A code change is taken at the next CKL edge and reaches the output about 1.5 frames later.
 After reset, VALID rises at the third CKL edge and the first valid output follows one frame
 later.
+
+Performance
+-----------
+
+The figures come from the clean-clone CI run of commit 845e8b6. Whole-circuit figures use
+the extracted sampler bank and the schematics of the other blocks, without mismatch at the
+three corners and with three mismatch samples at tt. Limits are the specification's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Delay error at code 8 (ns)
+     - ±0.5
+     - 0.012
+     - −0.001
+     - 0.022
+   * - Delay error at code 16 (ns)
+     - ±0.5
+     - 0.009
+     - −0.004
+     - 0.007
+   * - Latency beyond code × 20 ns (ns)
+     - at most 10
+     - 1.49
+     - 1.59
+     - 1.46
+   * - SNDR, 46.875 MHz, code 1 (dB)
+     - at least 30
+     - 39.9
+     - 41.2
+     - 37.3
+   * - HD3, 46.875 MHz (dBc)
+     - at most −42
+     - −46.6
+     - −48.2
+     - −50.3
+   * - Gain at 146.875 MHz re 21.875 MHz (dB)
+     - at least −5
+     - −3.29
+     - −4.11
+     - −3.05
+   * - Gain change, code 1 to 16, 96.875 MHz (dB)
+     - ±0.5
+     -
+     -
+     - 0.051
+   * - Input-referred noise, DC to 200 MHz, 85 °C (µV)
+     - at most 500
+     - 432
+     - 441
+     - 442
+   * - Supply power (mW)
+     - at most 20
+     - 15.88
+     -
+     -
+
+With mismatch at tt (three samples):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Samples 1, 2, 3
+   * - Fs/8 spur before trim, 21.875 MHz (dBc)
+     - printed
+     - −25.5, −23.9, −20.1
+   * - Fs/8 spur after trim, 21.875 MHz (dBc)
+     - at most −50
+     - −50.8, −48.9, −49.3
+   * - SFDR after trim, 46.875 MHz (dB)
+     - at least 50
+     - 36.6, 38.8, 33.6
+
+The spur after trim misses −50 dBc, and the SFDR after trim misses 50 dB. The README lists
+every row with its status, and signoff/pending gives the reason for each row not met.
+
+.. image:: img/delay_against_code.png
+
+.. image:: img/gain_against_frequency.png
+
+.. image:: img/trim_spectra_tt.png
+
+Noise
+-----
+
+The noise figure is an estimate from .noise of the track, write and read phases of one path
+with every switch held, at 85 °C, plus the kT/C of the two sampling stages, because ngspice
+has no periodic noise analysis. Each stage is referred to the input through the mid-band
+gain up to its output, and the read and output stages also through the sinc of the hold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Contribution (µV rms)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Input bias resistors
+     - 71
+     - 67
+     - 75
+   * - Stage 1
+     - 56
+     - 56
+     - 57
+   * - Stage 2
+     - 151
+     - 159
+     - 148
+   * - Output amplifier and gate resistors
+     - 183
+     - 180
+     - 195
+   * - Read and stage 3
+     - 265
+     - 287
+     - 254
+   * - KT/C stage 1
+     - 154
+     - 143
+     - 169
+   * - KT/C stage 2
+     - 168
+     - 162
+     - 183
+   * - Total
+     - 432
+     - 441
+     - 442
+
+Power and area
+--------------
+
+The line draws 15.88 mW from 1.8 V at tt with a 46.875 MHz tone (smoke bench). The
+benches do not separate the supply current by block. The drawn sampler bank covers
+325,460 µm², and the pointer logic 2,337 µm² of cells in a 6,247 µm² die on sky130hd. The
+other blocks are not drawn yet.
+
+.. image:: sampler_bank_layout.png
+
+Using the trim
+--------------
+
+Run the trim procedure once at power-up with the input shorted: read each path's offset
+over 128 samples at zero codes, read the step from two frames at ±16, set the first codes,
+read the residue and set the final codes (doc/trim.rst). A code is clipped at ±63.
+
+Changes from the reference design
+---------------------------------
+
+The technique comes from a 0.2 to 2 GHz time-interleaved multistage switched-capacitor
+delay element in 45 nm SOI (IEEE Journal of Solid-State Circuits, vol. 58, no. 8, 2023).
+Three things were changed for this process and this use:
+
+* The line samples at 400 MS/s, because its band ends at 150 MHz and bulk SKY130 switches
+  and inverters are far slower than 45 nm SOI ones.
+* It has no 50 Ω LNA and no 50 Ω output buffer, because it sits on chip between an IF stage
+  that drives it through 100 Ω and a 1 pF next stage.
+* Each path has a 7-bit offset trim, because bulk inverters mismatch more than SOI ones and
+  the untrimmed path offsets set an Fs/8 spur near −25 dBc.

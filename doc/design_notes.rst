@@ -169,7 +169,11 @@ Trim short of -50 dBc, third attempt (open)
    values. A trim with the input shorted cannot remove that shift. Its cause (signal-dependent
    charge injection, or the cell gains acting on the tone) is not separated. Samples 2 and 3
    of that run started their first-pass runs from a false operating point (see below), and
-   their figures are not the circuit's.
+   their figures are not the circuit's. With the extracted bank, the clean-clone CI run of
+   commit 845e8b6 gives -50.8, -48.9 and -49.3 dBc after trim in samples 1 to 3, from -25.5,
+   -23.9 and -20.1 dBc, with 0.42 to 0.63 mV rms left on the paths with the input shorted
+   and the tone moving the path means by up to 2.2 mV, so two samples still miss by about
+   1 dB.
 
 False operating point in the trim runs
    Two of the three first-pass runs of the trim bench at tt began with IREF at 11 mV, the
@@ -398,19 +402,19 @@ False operating point at the crossings
    The trim bench and the delay, flatness, codegain and settling benches therefore start
    ngspice from a script (sugarcap/spicerun.py, and scripts/run_deck.py for a plain deck)
    that reads the initial solution as soon as ngspice prints it, about a minute into the
-   run, and where it shows the false state stops the run and starts it again with 400
-   Newton iterations for the operating point in place of 100 (option itl1), and without
-   bypass if that starts false too. In the CI run of commit 2d3c135 the three trimmed
-   segments of sample 2 started false every time and ran 40 % slower without bypass. The
-   same three decks started true with bypass and itl1=400: the longer plain Newton solve
-   converged without the gmin stepping that ends in the false state (runs of 0.05 ns, with
-   the deck as written false again as a control). An earlier form let such a trim segment run to its end before it ran it again,
-   which cost about two and a half runs of that segment. The landing CI of commit 550c5ef,
-   which had that form, did not finish within its two hours; its log does not show which
-   runs started false. The smoke and crosspath post scripts fail a run whose IREF, NBT or VCAS at
-   10 ns is more than 10 mV from its settled value, and the smoke deck stays a plain deck
-   because the crossed-corner runner takes its deck. The crossed-corner runner runs
-   without bypass.
+   run. Where it shows the false state, the script stops the run and starts it again with
+   400 Newton iterations for the operating point in place of 100 (option itl1), and without
+   bypass if that starts false too. In the CI run of commit 2d3c135, segments 3, 4 and 5 of
+   trim sample 2 started false and ran 40 % slower without bypass. The same three decks
+   started true with bypass and itl1=400, because the longer plain Newton solve converged
+   without the gmin stepping that ends in the false state (runs of 0.05 ns, with the deck
+   as written false again as a control). An earlier form let a false trim segment run to
+   its end before it ran it again, which cost about two and a half runs of that segment.
+   The landing CI of commit 550c5ef, which had that form, did not finish within its two
+   hours, and its log does not show which runs started false. The smoke and crosspath post
+   scripts fail a run whose IREF, NBT or VCAS at 10 ns is more than 10 mV from its settled
+   value. The smoke deck stays a plain deck because the crossed-corner runner takes its
+   deck, and that runner runs without bypass.
    Without bypass, the smoke and crosspath decks at the five crossings gave:
 
    ================================  ==========  =======  ==============  =======  =======

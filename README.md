@@ -29,83 +29,74 @@ turn onto an AC-coupled common-source amplifier that drives the 1 pF next stage.
 The circuit of this commit has the steering trim DAC and the first cut's 1.1 mA output
 amplifier. Every whole-circuit bench simulates the drawn sampler bank from its merged
 extraction, with shields beside the DAC bias lines, and the other blocks as schematics with
-junction areas and estimated wire loads. Limits are the specification's, except the rows
-marked as the project's own. No whole CI run of this commit was made (see "Simulation rate
-and CI time"), so the figures come from the runs below, and the Run column names the run
-that made each figure:
+junction areas and estimated wire loads. The bias, logic and noise benches run on the
+schematics of their blocks (the noise bench takes the extracted bank). Limits are the
+specification's, except the rows marked as the project's own. Every figure comes from the
+clean-clone `.ci/run` of commit 845e8b6 (2026-12-21, 8 cores). Noise is an estimate from .noise and
+kT/C, because ngspice has no periodic noise analysis.
 
-- F: the clean-clone `.ci/run` of commit 1e8daeb on 2026-12-20, this circuit with the
-  shielded extracted bank, stopped after 45 minutes once its delay run at ff_hot and the
-  first-pass run of trim sample 1 had started from a false operating point (design notes,
-  "False operating point in the trim runs"); the figures come from its finished runs
-- V: `signoff sim` runs on the extracted bank of commit 224c07c (smoke at tt, delay and
-  flatness at ff_hot, crosspath at ss_cold and ff_hot) and of commit 5361396 (crosspath at
-  tt, the same deck)
-- X: `signoff sim` of the settling bench at ss_cold on the shielded extracted bank, before
-  the last start fix
-- T: `signoff sim signoff/delayline.toml trim --corner tt` with the two-pass trim on the
-  schematic bank, sample 1 (samples 2 and 3 of that run started from the false point)
-- H: `signoff sim` of the reworked crosspath bench on the schematic bank, post script
-  rerun on the same waveforms
-- E: the clean-clone `.ci/run` of commit 84ba89d, the unshielded extracted bank, for rows
-  that no later run repeated at tt and ff_hot
-- S: `signoff sim` of commit ad3497e (schematic bank) at ss_cold
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| Delay at code 8, error (ns) | ±0.5 | 0.012 | −0.001 | 0.022 | met |
+| Delay at code 16, error (ns) | ±0.5 | 0.009 | −0.004 | 0.007 | met |
+| Latency, code-1 delay less 20 ns (ns) | ≤ 10 | 1.49 | 1.59 | 1.46 | met |
+| SNDR of the delayed 46.875 MHz tone (dB) | ≥ 30 | 39.9 | 41.2 | 37.3 | met |
+| SNDR, short run (dB) | ≥ 30 | 40.9 | | | met |
+| HD3 at 46.875 MHz (dBc) | ≤ −42 | −46.6 | −48.2 | −50.3 | met |
+| Gain at 146.875 MHz relative to 21.875 MHz (dB) | ≥ −5 | −3.29 | −4.11 | −3.05 | met |
+| Gain change, code 1 to 16, 96.875 MHz (dB) | ±0.5, stretch ±0.2 | | | 0.051 | met, and the stretch |
+| Input-referred noise, DC to 200 MHz, 85 °C (µV) | ≤ 500 | 432 | 441 | 442 | met |
+| Supply power (mW) | ≤ 20 | 15.88 | | | met |
+| Common-mode loop phase margin (deg) | ≥ 45 | 88.6 | 88.6 | 90.5 | met |
+| Bias settling after the supply ramp (ns) | ≤ 1000 | 318 | 351 | 324 | met |
+| Failed checks of the logic testbench | 0 | 0 | | | met |
+| Unknown outputs after reset | 0 | 0 | | | met |
+| Worst slack, slow corner, 5 % derate (ns) | ≥ 0 | 0.308 | | | met |
+| Worst slack, fast corner, 5 % derate (ns) | ≥ 0 | 0.098 | | | met |
+| Routing and DRC violations | 0 | 0 | | | met |
+| Fs/8 spur after trim, 21.875 MHz, samples 1 to 3 (dBc) | ≤ −50 | −50.8, −48.9, −49.3 | | | pending, third attempt |
+| Fs/8 spur before trim, samples 1 to 3 (dBc) | printed | −25.5, −23.9, −20.1 | | | printed |
+| Model less transistor Fs/8 spur before trim, samples 1 to 3 (dB) | ±3 | 0.06, 0.26, 0.06 | | | met, but from the whole circuit's own offsets |
+| SFDR at 46.875 MHz after trim, samples 1 to 3 (dB) | ≥ 50, stretch | 36.6, 38.8, 33.6 | | | unmet, stretch |
+| SNDR of the trimmed 21.875 MHz tone under mismatch, samples 1 to 3 (dB), project | ≥ 30 | 25.5, 24.0, 22.4 | | | pending |
+| Draw comparison misses, samples 1 to 3, project, stretch | 0 | 0, 0, 0 | | | met, stretch |
+| Code-16 output onset error (ns), project | ±5 | | | 0.254 | met |
+| Largest path error, filled rows, 35.9375 MHz (%), project | ≤ 1 | | 0.726 | | met |
+| Token count error after a reset release at any clock phase, project | ≤ 0.25 | 0.004 | 0.011 | 0.002 | met |
+| Trim crosstalk between paths (LSB), project | ≤ 0.1 | 4.33 | 28.4 | 0.375 | pending |
+| Smallest trim step across the major carries (LSB), project | ≥ 0 | 0.020 | −0.074 | 0.875 | pending |
+| Slowest track time constant, bank alone (ns), project | ≤ 0.25 | 0.176 | 0.237 | 0.145 | met (sampler_bank configuration) |
 
-| Row | Limit | tt | ss_cold | ff_hot | Status | Run |
-|---|---|---|---|---|---|---|
-| Delay at code 8, error (ns) | ±0.5 | 0.014 | −0.008 | 0.022 | met | F, V |
-| Delay at code 16, error (ns) | ±0.5 | 0.007 | −0.007 | 0.007 | met | F, V |
-| Latency, code-1 delay less 20 ns (ns) | ≤ 10 | 1.49 | 1.59 | 1.46 | met | F, V |
-| SNDR of the delayed 46.875 MHz tone (dB) | ≥ 30 | 38.9 | 40.6 | 37.3 | met | F, V |
-| SNDR, short run (dB) | ≥ 30 | 40.9 | | | met | V |
-| HD3 at 46.875 MHz (dBc) | ≤ −42 | −46.8 | −47.7 | −50.3 | met | F, V |
-| Gain at 146.875 MHz relative to 21.875 MHz (dB) | ≥ −5 | −3.29 | −4.08 (schematic) | −3.05 | met | E, S, V |
-| Gain change, code 1 to 16, 96.875 MHz (dB) | ±0.5, stretch ±0.2 | | | 0.067 | met | E |
-| Fs/8 spur after trim, 21.875 MHz (dBc) | ≤ −50 | −45.8 (sample 1) | | | pending, third attempt | T |
-| Fs/8 spur before trim, samples 1 to 3 (dBc) | printed | −25.3, −23.9, −20.0 | | | printed | F |
-| Model less transistor Fs/8 spur before trim (dB) | ±3 | 0.18 (sample 1); 0.47, −0.13, 0.07 | | | met | T, E |
-| SFDR at 46.875 MHz after trim (dB) | ≥ 50, stretch | 35.3 (sample 1) | | | unmet, stretch | T |
-| Input-referred noise, DC to 200 MHz, 85 °C (µV) | ≤ 500 | | | | pending: no bench yet | |
-| Supply power (mW) | ≤ 20 | 15.88 | | | met | V |
-| Common-mode loop phase margin (deg) | ≥ 45 | 88.6 | 88.6 | 90.5 | met | E |
-| Bias settling after the supply ramp (ns) | ≤ 1000 | 318 | 351 | 324 | met | E |
-| Failed checks of the logic testbench | 0 | 0 | | | met | E |
-| Unknown outputs after reset | 0 | 0 | | | met | E |
-| Worst slack, slow corner, 5 % derate (ns) | ≥ 0 | 0.308 | | | met | E |
-| Worst slack, fast corner, 5 % derate (ns) | ≥ 0 | 0.098 | | | met | E |
-| Routing and DRC violations | 0 | 0 | | | met | E |
-| SNDR of the trimmed 21.875 MHz tone under mismatch (dB), project | ≥ 30 | 23.7 (sample 1) | | | pending | T |
-| Draw comparison misses, project, stretch | 0 | 1 (sample 1) | | | unmet, stretch | T |
-| Code-16 output onset error (ns), project | ±5 | | | 0.249 | met | E |
-| Largest path error, filled rows, 35.9375 MHz (%), project | ≤ 1 | | 0.757 | | met | X |
-| Token count error after a reset release at any clock phase, project | ≤ 0.25 | 0.004 | 0.011 | 0.002 | met | E |
-| Trim crosstalk between paths (LSB), project | ≤ 0.1 | **4.33** (0.016 schematic) | **28.4** (0.040 schematic) | **0.375** (0.013 schematic) | pending | V, H |
-| Smallest trim step across the major carries (LSB), project | ≥ 0 | 0.020 (0.545 schematic) | **−0.074** (0.402 schematic) | 0.875 (0.648 schematic) | pending | V, H |
-| Slowest track time constant, bank alone (ns), project | ≤ 0.25 | 0.176 | 0.237 | 0.145 | met | sampler_bank configuration, shielded bank |
+The two-pass trim takes the Fs/8 spur to −50.8 dBc in sample 1 but only to −48.9 and −49.3
+dBc in samples 2 and 3, so the row stays pending after three recorded attempts. With the
+input shorted it leaves 0.42 to 0.63 mV rms on the paths, and the 21.875 MHz tone moves the
+path means by up to 2.2 mV from their shorted values, which a trim with the input shorted
+cannot remove (design notes, "Trim short of -50 dBc, third attempt"). The per-cell read
+inverter offsets repeat every 128 samples, which the per-path trim cannot remove, and hold
+the SNDR of the trimmed tone near 24 dB under mismatch. The model agreement is met, but it
+feeds the model with the whole circuit's own shorted offsets, so it checks only the spur
+arithmetic. A DC bench of the blocks with the same draws gives offsets that do not follow
+the running circuit's (design notes, "Path offsets are not DC offsets").
 
-The two-pass trim leaves at most 0.52 mV on any path with the input shorted (0.30 mV rms in
-sample 1), against 2.3 to 3.6 mV in the second attempt. The spur after trim stays near
-−46 dBc because the 21.875 MHz tone moves the path means by up to 1.3 mV from their
-shorted values, which a trim with the input shorted cannot remove (design notes, "Trim
-short of -50 dBc, third attempt"). The per-cell read inverter offsets repeat every 128
-samples, which the per-path trim cannot remove, and hold the SNDR of the trimmed tone to
-about 24 dB under mismatch.
-
-The extracted DAC misses both cross-path rows at ss_cold, where code −1 moves path 0 by
-0.07 LSB and code +63 overshoots, its crosstalk is 4.33 LSB at tt (8.6 mV of ripple on NBT)
-and 0.375 LSB at ff_hot, and its smallest step at tt is only 0.020 LSB. The schematic DAC
-meets both rows at every corner, so the DAC's drawn wiring is the cause (design notes,
-"Trim pins coupled onto NBT in the drawn bank").
+The extracted DAC misses both cross-path rows, where the schematic DAC meets them at every
+corner (0.016, 0.040 and 0.013 LSB of crosstalk, smallest steps 0.545, 0.402 and 0.648 LSB,
+`signoff sim` of the crosspath bench on the schematic bank). The DAC's drawn wiring couples
+its sink drains onto NBT and its latch outputs onto the DAC nodes (design notes, "Trim pins
+coupled onto NBT in the drawn bank").
 
 The flow rows come from the pointer logic alone: 184 cells, 2,337 µm² of cells in a
 6,247 µm² die on sky130hd.
 
-![Delayed tone at code 1](doc/img/delay_onset_tt.png)
+![Delay against code](doc/img/delay_against_code.png)
+
+![Gain against frequency](doc/img/gain_against_frequency.png)
 
 ![Output spectrum at code 1](doc/img/spectrum_tt.png)
 
-The plots come from the first landing's delay bench at tt (schematic, tone switched on
-abruptly) through `python3 -m scripts.plot_datasheet RUN_FOLDER doc/img`.
+![Trimmed and untrimmed spectra](doc/img/trim_spectra_tt.png)
+
+The plots come from the same CI run through `python3 -m scripts.plot_datasheet
+build/signoff/delayline/spec doc/img`.
 
 ## Layout
 
@@ -178,28 +169,34 @@ XSPICE's transient tolerance stays at 1: raising it moved the trim path offsets 
 the smoke SNDR by 0.8 dB in side-by-side runs (design notes, "Transient tolerance
 kept at 1").
 
-No whole `.ci/run` of this commit was made. The landing of commit 9a7d3b7 (schematic bank,
-one-pass trim) passed CI in 5,739 s (96 minutes). The clean-clone run of commit 1e8daeb,
-this circuit with the extracted bank and six runs at once, was stopped after 45 minutes,
-once two of its runs had started from a false operating point; its finished runs took:
+The clean-clone `.ci/run` of commit 845e8b6, on this machine (8 cores, 23 GB) with nothing
+else running, took 101 minutes (6,086 s) and ended with exit status 0. The specification aims at 30 minutes and sets a target
+of 75 and a hard limit of 120, so the target is not met. The whole-circuit runs add up to
+about 11.2 µs of simulation, more than half of it in the three trim samples, and at about
+4.1 CPU seconds per simulated ns with nine runs at once that is about 46,000 CPU seconds,
+or about 96 minutes of all eight cores. No row, corner or sample is dropped to save time.
+signoff starts the runs in the order of the rows, the locked rows first, so the project's
+settling and crosspath runs start only once a slot frees. The runs took:
 
-| Bench | Runs | Simulated time a run (ns) | Seconds a run, 1e8daeb |
+| Bench | Runs | Simulated time a run (ns) | Wall time a run (s) |
 |---|---|---|---|
-| trim | 3 samples of 5 runs | 505, 425, 145, 425, 525 | 2,014 to 2,090, 1,742 to 1,748, 534 to 578, not reached, not reached |
-| delay | 3 corners | 615 | 2,447 to 2,512 |
+| cmloop | 3 | AC | 0 to 1 |
+| codegain | 1 | 562 | 2,029 |
+| crosspath | 3 | 432 | 1,125 to 1,189 |
+| delay | 3 | 615 | 2,449 to 2,500 |
+| flatness | 3 | 268 | 983 to 1,013 |
+| flow | 1 | OpenROAD | 139 |
+| logic | 1 | Icarus | 0 |
+| noise | 3 | .noise | 38 to 54 |
+| resetsweep | 3 | 430 | 94 to 108 |
+| settling | 1 | 562 | 2,074 |
+| smoke | 1 | 172 | 646 |
+| startup | 3 | 1,200 | 2 to 3 |
+| trim | 3 | 505, 425, 145, 425, 485 | 4,499 to 4,501 |
 
-The runs that it did not reach took, in the clean-clone run of commit 84ba89d (the
-unshielded extracted bank, five runs at once): codegain 2,615 s, settling 2,636 s, flatness
-1,223 to 1,302 s at each corner, smoke 759 s, crosspath 1,593 to 1,794 s at each corner,
-resetsweep 162 to 174 s, flow 143 s, and the sampler_bank configuration 488 s beside the
-rest. Each whole-circuit simulation has a core of its own, at about 4 CPU seconds per
-simulated ns with every core busy, so the sum is about 47,000 CPU seconds. On 8 cores that
-is about 100 minutes on this machine, and the trim chain of each sample (505, 145 and
-525 ns in sequence) alone takes about 82. Scaled by the last landing, a CI run of this
-commit would take about 90 minutes on the landing machine. The 75-minute target is not met:
-the three trim samples hold more than half of the simulated time, and no row, corner or
-sample may be dropped to save time. A run that has to solve its operating point again
-without device bypass costs about 40 % more.
+A run whose initial solution shows the false operating point is started again within
+about a minute, first with a longer Newton solve of the operating point and then without
+device bypass, which costs about 40 % more. In this run segments 3, 4 and 5 of trim sample 2 started false, and each started true again with the longer Newton solve, so no run went without bypass.
 
 ## Changes from the reference design
 
