@@ -149,7 +149,8 @@ With mismatch at tt (three samples):
      - at least 50
      - 36.6, 38.8, 33.6
 
-The spur after trim misses −50 dBc, and the SFDR after trim misses 50 dB. The README lists
+The spur after trim misses −50 dBc in samples 2 and 3, and the SFDR after trim misses 50 dB
+in every sample. The README lists
 every row with its status, and signoff/pending gives the reason for each row not met.
 
 .. image:: img/delay_against_code.png
