@@ -150,8 +150,8 @@ With mismatch at tt (three samples):
      - 36.6, 38.8, 33.6
 
 The spur after trim misses −50 dBc in samples 2 and 3, and the SFDR after trim misses 50 dB
-in every sample. The README lists
-every row with its status, and signoff/pending gives the reason for each row not met.
+in every sample. The README lists every row with its status, and signoff/pending gives the
+reason for each row not met.
 
 .. image:: img/delay_against_code.png
 
