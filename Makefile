@@ -48,7 +48,7 @@ crossed: rtl
 # six runs at once. The three trim samples take a slot each and run two simulations each,
 # so at most nine whole-circuit simulations of 2 GB run beside the drawn blocks' own
 # configurations, which run on one slot each and print their logs at the end. A seventh
-# slot made every simulation about 17 % slower (4.8 against 4.1 CPU s per simulated ns),
+# slot made every simulation about 17 % slower (4.8 against 4.1 s of wall time per simulated ns),
 # which more than ate what it gained.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCK_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))

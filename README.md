@@ -170,13 +170,18 @@ the smoke SNDR by 0.8 dB in side-by-side runs (design notes, "Transient toleranc
 kept at 1").
 
 The clean-clone `.ci/run` of commit 845e8b6, on this machine (8 cores, 23 GB) with nothing
-else running, took 101 minutes (6,086 s) and ended with exit status 0. The specification aims at 30 minutes and sets a target
-of 75 and a hard limit of 120, so the target is not met. The whole-circuit runs add up to
-about 11.2 µs of simulation, more than half of it in the three trim samples, and at about
-4.1 CPU seconds per simulated ns with nine runs at once that is about 46,000 CPU seconds,
-or about 96 minutes of all eight cores. No row, corner or sample is dropped to save time.
-signoff starts the runs in the order of the rows, the locked rows first, so the project's
-settling and crosspath runs start only once a slot frees. The runs took:
+else running, took 101 minutes (6,086 s) and ended with exit status 0. Its last signoff
+lines were `SIGNOFF OPEN delayline` (every open item is in signoff/pending) and
+`SIGNOFF PASS sampler_bank`. The specification aims at 30 minutes and sets a target of 75
+and a hard limit of 120, so the target is not met. The whole-circuit runs add up to about
+11.2 µs of simulation, more than half of it in the three trim samples. The trim bench counts
+its own ngspice CPU time, 7,068 to 7,131 CPU s a sample or 3.6 CPU s per simulated ns, so
+the whole is about 40,000 CPU seconds, about 84 minutes of all eight cores. With nine runs
+sharing eight cores, each run takes about 4.4 s of wall time per simulated ns. No row,
+corner or sample is dropped to save time. signoff starts the runs in the order of the rows,
+the locked rows first, so the project's settling and crosspath runs start only once a slot
+frees. The table gives each run's wall time. Only the trim bench prints its CPU seconds, so
+the other benches have no CPU figure. The runs took:
 
 | Bench | Runs | Simulated time a run (ns) | Wall time a run (s) |
 |---|---|---|---|
