@@ -123,13 +123,14 @@ xsb vdd 0 fp fn
 + om om om om om om os
 + nbt vcas wp0 wp1 wp2 wp3 wp4 wp5 wp6 wp7 wn0 wn1 wn2 wn3 wn4 wn5 wn6 wn7 sampler_bank
 
-* path 0 writes row 0 of its array, every read row off
+* path 0 writes row 0 of its array, every read row off, its read buses loaded
 xarr0 wp0 wn0 rdp0 rdn0
 + vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vdd 0 storage_array
+xrl vdd 0 rdp0 rdp1 rdp2 rdp3 rdp4 rdp5 rdp6 rdp7 rdn0 rdn1 rdn2 rdn3 rdn4 rdn5 rdn6 rdn7 read_load
 
 * the other write buses
 xload1 wp1 wn1 vdd 0 write_load

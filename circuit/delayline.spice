@@ -44,6 +44,9 @@ cwckab CKAB VSS 40f
 cwckb CKB VSS 40f
 cwckbb CKBB VSS 40f
 
+* read bus loads, placed right after the bank so that block decks share their mismatch draw
+xrl VDD VSS RDP0 RDP1 RDP2 RDP3 RDP4 RDP5 RDP6 RDP7 RDN0 RDN1 RDN2 RDN3 RDN4 RDN5 RDN6 RDN7 read_load
+
 * stage 2, row latches of group A (paths 0 to 3) and group B (paths 4 to 7)
 xrowa VDD VSS CKA CKAB
 + ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7 ROW8 ROW9 ROW10 ROW11 ROW12 ROW13 ROW14 ROW15

@@ -25,17 +25,6 @@ xcell13 WP WN RDP RDN W13 WB13 R13 RB13 VDD VSS storage_cell
 xcell14 WP WN RDP RDN W14 WB14 R14 RB14 VDD VSS storage_cell
 xcell15 WP WN RDP RDN W15 WB15 R15 RB15 VDD VSS storage_cell
 
-* read bus loads, self-biased copies of the read inverter, gain near -1
-* always-on header and footer match the read inverter's enable stack
-xlep1 lhp VSS VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xlpp RDP RDP lhp VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xlnp RDP RDP llp VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xlen1 llp VDD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlep2 lhn VSS VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xlpn RDN RDN lhn VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xlnn RDN RDN lln VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xlen2 lln VDD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
 * bus wire estimates, 16 cells at 16 um pitch
 cwwp WP VSS 40f
 cwwn WN VSS 40f

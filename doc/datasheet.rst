@@ -207,6 +207,77 @@ gain up to its output, and the read and output stages also through the sinc of t
      - 441
      - 442
 
+Model
+-----
+
+The behavioural model takes its parameters from block runs that the model bench makes at
+each corner (``signoff sim signoff/delayline.toml model --corner tt``), on the extracted
+sampler bank and the schematics of the other blocks. The sampler bandwidth is the track time
+constant of path 0 from the 50 Ω source through the input follower, taken as one pole. The
+output bandwidth is the −3 dB point of the output amplifier driven from the sum nodes through
+the recombiner, with 1 pF a side. The hold leakage is the difference between the leak
+currents of a storage cell held at Vm plus and minus 50 mV, averaged over 16 frames at 85 °C
+with the write switches off. The jitter is the edge noise of the phase NAND and driver from
+.noise at their threshold, integrated from slew/(2π²·VDD) to 99 GHz and divided by the slew
+of the falling phase edge. It is an estimate, because ngspice has no periodic noise analysis.
+The figures below come from ``signoff sim`` of the model bench at each corner on the circuit
+of this release, and the transistor figures from the CI run named under Performance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Sampler bandwidth (MHz)
+     - 735
+     - 592
+     - 891
+   * - Output bandwidth (MHz)
+     - 675
+     - 542
+     - 867
+   * - Hold leakage that follows the held level, 85 °C (fA)
+     - 0.14
+     - 0.18
+     - 0.19
+   * - Phase edge jitter (fs rms)
+     - 168
+     - 38
+     - 206
+   * - Gain at 146.875 MHz re 21.875 MHz, model (dB)
+     - −2.34
+     - −2.53
+     - −2.21
+   * - Gain at 146.875 MHz re 21.875 MHz, transistors (dB)
+     - −3.29
+     - −4.11
+     - −3.05
+   * - Gain change, code 1 to 16, model (dB)
+     - 0.000
+     - 0.000
+     - 0.000
+   * - Gain change, code 1 to 16, transistors (dB)
+     -
+     -
+     - 0.051
+   * - Jitter-limited SNR at 146.875 MHz, model (dB)
+     - 76.2
+     - 89.2
+     - 74.4
+   * - SNDR of the delayed 46.875 MHz tone, transistors (dB)
+     - 39.9
+     - 41.2
+     - 37.3
+
+The model's flatness is 0.8 to 1.6 dB less steep than the transistors', because the model
+holds only the hold and two poles and leaves out the settling of the later stages. Each held
+node leaks about 1.26 pA, almost all of it junction leakage that does not depend on the held
+level, so the model gives no gain change from code 1 to 16, and the 0.051 dB that the
+transistors give at ff_hot comes from another cause. The jitter-limited SNR is 84 to 99 dB
+at 46.875 MHz, far above the SNDR of the delayed tone, so jitter does not limit the line.
+
 Power and area
 --------------
 

@@ -187,7 +187,7 @@ False operating point in the trim runs
    whose harness held the clock generator's reset chain by .ic instead, still started the
    delay run at ff_hot and the first-pass run of trim sample 1 in the false state.
 
-Path offsets are not DC offsets (open)
+Path offsets are not DC offsets
    The model's offsets were meant to come from a DC bench of the same top level, which
    draws the same mismatch device by device (scripts/offset_bench.py): every path's buffer,
    one cell, its read inverter and the read bus load, 16 operating points for the 16 rows,
@@ -203,8 +203,46 @@ Path offsets are not DC offsets (open)
    the samplers' charge injection, the buffers' switching and stage 3. That is inferred,
    not probed. The trim bench keeps computing ``model_error_db`` from its own shorted
    offsets, which checks the spur arithmetic only, and a model taken from block runs is
-   listed in signoff/pending. The next attempt takes the offsets from a transient block
-   run of the bank (benches/bank_paths.sp) with the same draws.
+   listed in signoff/pending. The next attempt took the offsets from a transient block
+   run of the bank with the same draws (see "Model from the bank block run").
+
+Mismatch draws of one finger
+   Seventeen multi-finger devices were written with m but no mult: the output amplifier's
+   48 fingers a side, the input followers' 40 and their sinks' 80, and eleven bias mirrors
+   with the NBT reference diode among them. The kit scales each draw by
+   1/sqrt(l·w·mult), and m copies share one draw, so each of them drew the σ of a single
+   finger. In a trim run on a seed outside the bench's, one sample's output sat at
+   +157 mV differential and the fitted trim step was 0.650 mV per code against 0.874 in
+   another. Every multi-finger device now carries mult equal to its m, and the trim bench
+   prints each sample's output mean and fitted step.
+
+Model from the bank block run
+   The read-bus loads left the storage arrays for a block of their own (read_load), placed
+   right after the bank in the top level. Beside segment 3 the trim bench runs a transient
+   deck of the top level cut after that block, with the whole circuit's header and cells,
+   so both decks draw the same mismatch for every device they share (doc/trim.rst, "Bank
+   block run"). The model refers the written offsets through the read stage with their
+   sign, adds each path's load offset and gives the pre-trim Fs/8 spur.
+
+   Before the bench took it, the deck was run by hand on the three samples of the trim
+   bench at tt (seeds 1 to 3, extracted bank, without signoff's ngspice start-up file, so
+   with other draws than signoff's), beside segment 2 of the same headers:
+
+   ======  ===========  ===========  ==========  ===============  ===========
+   Sample  Transistors  Model        Difference  Without loads    Correlation
+   ======  ===========  ===========  ==========  ===============  ===========
+   1       -23.22 dBc   -22.87 dBc   +0.35 dB    -3.47 dB         0.998
+   2       -23.58 dBc   -23.96 dBc   -0.38 dB    -5.61 dB         0.989
+   3       -24.55 dBc   -25.28 dBc   -0.73 dB    -6.61 dB         0.968
+   ======  ===========  ===========  ==========  ===============  ===========
+
+   The correlation is that of the model's eight path offsets at the output with the
+   whole circuit's path means under the tone. Without the read-bus loads the model misses
+   by 3.5 to 6.6 dB, so the loads carry about half of each path's offset. The bank block
+   run took 627 CPU s for its 475 ns (1.3 CPU s per simulated ns, against about 3.5 for
+   the whole circuit), about as long as segment 3 beside it. Its written carrier was 78.7
+   to 83.1 mV for the 100 mV peak input, and in sample 1 the tone moved the bank's path
+   means from their shorted values by 0.04 to 0.33 mV at the write buses.
 
 Stage-2 settling row met with the changed bench
    The settling bench now raises its tone over one cycle, runs 35.9375 MHz instead of
@@ -354,8 +392,9 @@ frontend deck turns it off.
 Crossed corners
 ---------------
 
-``make crossed`` (scripts/crossed_corners.py) runs each block's shortest bench on the
-schematics at seven crossings of the specification's ranges, outside CI: ss_hot (ss, 1.7 V,
+``make crossed`` runs ``signoff sim`` on crossed/delayline.toml, which declares the seven
+crossings as corners, on each block's shortest bench with the extracted bank, outside CI. An
+earlier runner of its own ran the schematics. The crossings are ss_hot (ss, 1.7 V,
 85 °C, slow passives), ff_hot_low (ff, 1.7 V, 85 °C, fast passives), ff_cold (ff, 1.9 V,
 -40 °C, fast passives), ss_fastpassive (ss, 1.7 V, -40 °C, fast passives), ff_slowpassive
 (ff, 1.9 V, 85 °C, slow passives), sf_cold and fs_cold (1.7 V, -40 °C, typical passives).
@@ -381,6 +420,66 @@ fs_cold (0.252 V of headroom, with the loop gain down to 27.6 dB from 35 to 40 d
 sampler's track constant at ss_hot (0.278 ns against the plan's 0.25 ns). The two smoke
 runs at sf_cold and fs_cold were stopped when memory ran out and have no figures.
 
+A partial ``make crossed`` on the extracted bank and this circuit (``signoff sim -j 2``,
+2026-12-21) gave the same loop, bias and amplifier figures as the table, token errors of
+0.019, 0.006 and 0.003 at ss_hot, ff_hot_low and ff_cold (the other crossings of the reset
+sweep were not run), and the extracted bank's track constant (bank_track) of 0.340, 0.190,
+0.110, 0.194, 0.177, 0.167 and 0.205 ns in the order of the table. The 0.340 ns at ss_hot
+misses the 0.25 ns of the project's track_tau row and is listed in signoff/pending. The
+crosspath bench was not run there, and the smoke bench only at ff_hot_low (27.85 dB, see
+"Crossing at ff, 1.7 V and 85 °C").
+
+Crossing at ff, 1.7 V and 85 °C (open)
+   At ff, 1.7 V and 85 °C with fast passives (corner ff_hot_low) the smoke SNDR is 27.85 dB
+   against 30 dB (extracted bank, ``signoff run signoff/crossing.toml``). The delayed tone
+   reaches the output at 96 ns, since the first row that holds it is written at about
+   65 ns, so the output sees the tone start at full amplitude. The fit residual starts at
+   -8 to -12 mV and ends at +3 to +7 mV. The same deck with the input held at its common
+   mode leaves 0.10 mV rms, so the error needs the signal to show.
+
+   The couplings and the bias are not the cause. In a run of the smoke deck with probes,
+   the output amplifier's gates follow 0.91 times the sum nodes through a high-pass of 80
+   to 100 ns within 0.4 mV rms. The probed sum-node waveform taken through a coupling of
+   1 µs, or through none, gives 28.1 and 28.4 dB (computed from the probed waveforms, not
+   simulated). The follower gates of the input buffer move differentially by at most
+   0.2 mV with the tone, and IREF, VG, NBF, VGO, NBT and VCAS by at most 1.3 mV.
+
+   The error is already on the sum nodes, whose differential samples alone give 18 dB.
+   The paths reach the sum nodes at different levels and with different gains:
+
+   ==========================================  ===============  ===============
+   Figure (input held, ff_hot_low)             Paths 0 to 3     Paths 4 to 7
+   ==========================================  ===============  ===============
+   Read bus level                              570 to 588 mV    613 to 614 mV
+   Sum-node common mode                        558 to 585 mV    613 to 614 mV
+   Output common mode                          1454 to 1507 mV  1390 to 1393 mV
+   Amplifier gain, output over gate (tone)     1.86 to 2.41     2.36 to 2.54
+   ==========================================  ===============  ===============
+
+   With the tone, the gate swing of paths 0 and 1 is 39 and 26 % above the mean of paths 4
+   to 7. The amplifier is pseudo-differential, so it takes each path's common mode as a
+   change of its current, and its gain is lowest on the paths with the largest swing.
+   That cancels most of the spread, and the output path gains fall within ±4 %.
+
+   The levels are set in the write path. A cell's row switch stays closed for the whole
+   frame, while the buffer drives the write bus for only 7.5 ns of it. Both buses drop by
+   about 24 mV when their buffer turns off. The floating bus of path 0 then rises by about
+   2.4 mV/ns (601 to 654 mV from 73 to 84 ns), and the row switch opens as the next enable
+   kicks the bus to 1.14 V, which adds 10 to 25 mV more. Cells of path 0 written 65, 85,
+   105 and 125 ns after reset hold 661, 645, 637 and 629 mV, where the buffer drove 623 to
+   625 mV. The floating bus of path 4 stays within 2 mV, and its enable pulls the bus down
+   to 0.40 V instead of up. The slow change after the output starts therefore appears to
+   come from the first rows written after reset settling to their levels, not from the
+   start of a signal. A tone that starts long after reset was not run to confirm it.
+
+   A shared 90 Ω tail for the two amplifier halves, with a matching 12.4 kΩ under the VGO
+   diode, cut the output common-mode steps from 117 to 46 mV. The output path gains then
+   spread from 0.91 to 1.19, and the SNDR fell to 20.3 dB. The amplifier's HD3 also rose
+   from -56.4 to -48.6 dBc (frontend check at ff_hot_low), so the tail was not kept. The
+   cure belongs in the write path: the row switch must open while the buffer still drives
+   the bus, or the floating bus must hold its level, at this corner. The crossing_sndr row
+   of signoff/crossing.toml stays in signoff/pending.
+
 False operating point at the crossings
    The figures in brackets come from runs that started from a false operating point: the
    dynamic gmin stepping failed, and true gmin stepping ended at a state with IREF at 3 mV,
@@ -388,10 +487,11 @@ False operating point at the crossings
    equation (the host's 10 µA into the reference diode goes nowhere), and it comes from the
    solver with device bypass, not from a second state of the bias loop. With bypass off, the
    same deck at ff_cold converges by dynamic gmin stepping to IREF 0.827 V, NBT 0.667 V, VCAS
-   0.782 V and the clock lines at the rails. Bypass cannot be turned back on once the
-   operating point is solved: a deck that stopped at 0.1 ns, set the option and resumed took
-   135 s for 30 ns at tt, against 94 s with bypass and 130 s without, so whole runs without
-   it would cost CI about 40 % more time. Which decks fall into the false state is chaotic.
+   0.782 V and the clock lines at the rails. A deck that stopped at 0.1 ns, set the option
+   and resumed took 135 s for 30 ns at tt, against 94 s with bypass and 130 s without,
+   because that run was started by the tran command, which keeps its options (see
+   "Operating point solved without device bypass" for the form that works). Which decks
+   fall into the false state is chaotic.
    The delay deck at ff_hot of a CI run fell into it with the clock generator's reset chain
    held by .ic and not without, and the other way round with rshunt=1e12 added, so no
    option or initial condition was kept. The crosspath deck now runs 0.1 ns first and,
@@ -402,9 +502,11 @@ False operating point at the crossings
    The trim bench and the delay, flatness, codegain and settling benches therefore start
    ngspice from a script (sugarcap/spicerun.py, and scripts/run_deck.py for a plain deck)
    that reads the initial solution as soon as ngspice prints it, about a minute into the
-   run. Where it shows the false state, the script stops the run and starts it again with
-   400 Newton iterations for the operating point in place of 100 (option itl1), and without
-   bypass if that starts false too. In the CI run of commit 2d3c135, segments 3, 4 and 5 of
+   run. Where it showed the false state, the script stopped the run and started it again
+   with 400 Newton iterations for the operating point in place of 100 (option itl1), and
+   without bypass if that started false too. That order is replaced by the one under
+   "Operating point solved without device bypass". In the CI run of commit 2d3c135,
+   segments 3, 4 and 5 of
    trim sample 2 started false and ran 40 % slower without bypass. The same three decks
    started true with bypass and itl1=400, because the longer plain Newton solve converged
    without the gmin stepping that ends in the false state (runs of 0.05 ns, with the deck
@@ -413,8 +515,7 @@ False operating point at the crossings
    The landing CI of commit 550c5ef, which had that form, did not finish within its two
    hours, and its log does not show which runs started false. The smoke and crosspath post
    scripts fail a run whose IREF, NBT or VCAS at 10 ns is more than 10 mV from its settled
-   value. The smoke deck stays a plain deck because the crossed-corner runner takes its
-   deck, and that runner runs without bypass.
+   value.
    Without bypass, the smoke and crosspath decks at the five crossings gave:
 
    ================================  ==========  =======  ==============  =======  =======
@@ -431,6 +532,67 @@ False operating point at the crossings
    the circuit's own. Fitting out a drift and the path offsets leaves 4.5 mV rms of its
    6.0 mV residual, and its cause is not found, so it stays in signoff/pending. The power at
    ff_cold and ff_slowpassive is above 20 mW, whose row is at tt.
+
+Operating point solved without device bypass
+   Every whole-circuit run that goes through sugarcap/spicerun.py (the trim bench, its bank
+   block run and the smoke, delay, flatness, codegain and settling benches) solves its
+   operating point without device bypass and then runs its transient with bypass. The false
+   state comes from gmin stepping with bypass on, and with bypass off it did not occur in
+   any deck tried. The script moves the deck's tran line to a .tran card. The control block
+   then turns bypass off, starts the run with run, pauses it after five points (stop after
+   5), sets bypass back to the deck's own value and resumes. ngspice applies an option
+   changed during a pause only to a run started by run from the deck's analysis card; a run
+   started by the tran command keeps the options it started with. The pause keeps the
+   Icarus co-simulation of the pointer logic, because the run is one transient and not two.
+   With the pointer logic alone and a 20 ns clock, the write rows, the read row and VALID
+   switched at the same instants with and without the pause.
+
+   A trim segment (shorted input, zero codes, tt) run for 40 ns gave these figures:
+
+   ======================================  =========  =================  ===================
+   Start                                   CPU s      Transient load s   Transient iterations
+   ======================================  =========  =================  ===================
+   As written, bypass throughout           227        135                9345
+   Operating point without bypass, paused  235        136                9342
+   Without bypass throughout               299        204                9325
+   ======================================  =========  =================  ===================
+
+   The paused run's outputs stayed within 0.8 mV of the run as written, and CKL within
+   12 mV at its edges.
+
+   The starts were counted on runs stopped at 0.05 ns, on the decks the benches write. The
+   trim segments were taken at tt with samples 1010001 to 4040001 (segments 1 to 5) and
+   5050001 and 6060001 (segments 1, 3 and 4), and at ss_cold and ff_hot with samples 1010001
+   (segments 1 to 5) and 2020001 (segments 1, 3 and 4). Segments 3 to 5 had codes of about
+   ±20. The delay, flatness, codegain and settling decks ran at each corner without
+   mismatch. Before is the former order (as written, then with itl1=400, then without bypass
+   for the whole run), and after is the operating point solved without bypass.
+
+   ======================  =====  ================  ===================  ===========
+   Decks                   Count  False as written  False with itl1=400  False after
+   ======================  =====  ================  ===================  ===========
+   Trim segments, tt       26     6                 6                    0
+   Trim segments, ss_cold  8      1                 1                    0
+   Trim segments, ff_hot   8      4                 2                    0
+   Other benches           12     0                 0                    0
+   ======================  =====  ================  ===================  ===========
+
+   Every false start had IREF at 11.06 mV, CKL at 0.70 to 0.73 V and the outputs at 58 to
+   82 mV. Segments with equal codes fell together (1 with 2, 4 with 5), because their
+   operating points solve the same equations. A true start took 23 to 54 CPU s, about the
+   same with and without bypass (means of 35.8 and 33.6 s over the 43 decks that started
+   true both ways). The 9 decks that ran without bypass in the former order spent 120 to
+   156 CPU s on three starts and then about 34 % more per simulated nanosecond.
+
+   The checked start stays as the safety net. A run whose initial solution still shows the
+   false state is stopped and started again with itl1=400, then with source stepping in
+   place of gmin stepping (option gminsteps=0), each with the operating point solved without
+   bypass. A run that starts false all three times fails. Neither restart was needed in
+   these runs. On trim segment 3 of sample 1010001 at tt, false as written and with
+   itl1=400, both restarts started true, in 39 and 71 CPU s. At the pause ngspice prints
+   the last message of the operating point solve (for example "doAnalyses: Too many
+   iterations without convergence" after the failed plain Newton solve), and the run goes
+   on.
 
 Trim crosstalk read from a settling reference
    The crosspath bench drew its reference line through the quiet frames 1, 2, 9 and 10,
@@ -487,8 +649,9 @@ Extracted bank fails the delay row at ss_cold
    ss_cold 20.4 dB against 30 dB, with path offsets from -13.9 to +12.5 mV, gains within
    ±2.7 % and sampling times within ±124 ps without mismatch, and the flatness and
    settling rows missed there too. The same delay run rebuilt in that configuration gave
-   39.7 dB, and a block bench of the bank with its bias, input buffer and phases
-   (benches/bank_paths.sp, run by ``python3 scripts/bank_paths.py``) gives the same path
+   39.7 dB, and a block bench of the bank with its bias, input buffer and phases (a
+   bank-paths deck read by its own script, since replaced by the trim bench's bank block
+   run) gave the same path
    figures for the schematic and the extracted bank at ss_cold, within ±0.5 mV, ±1 % and
    ±40 ps. The logs of the three failed runs show that each started from the false
    operating point described under "False operating point in the trim runs", so the layout

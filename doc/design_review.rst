@@ -5,7 +5,9 @@ The table lists the faults found in the plan before design started. Each was sho
 concrete failing case, and each row gives the fix taken and the run that covers it. Rows 12
 and 13 came from a second reading of the plan against the specification. Rows 14 to 24 came
 from a review of the first whole-circuit cut, its netlists, benches and runs. Rows 25 to 28
-came from the drawn bank and the crossed corners, and row 29 from the model bench.
+came from the drawn bank and the crossed corners, and row 29 from the model bench. Rows 30
+to 37 came from a review of the drawn bank, the trim and the model after three landings with
+the drawn bank.
 
 .. list-table::
    :header-rows: 1
@@ -237,6 +239,77 @@ came from the drawn bank and the crossed corners, and row 29 from the model benc
      - A DC block bench of the same top level draws the same mismatch and reads each path's
        offset through buffer, cell and read inverter over the 16 rows. Its offsets do not
        follow the running circuit's (correlation −0.26 to 0.45 in four samples), so the
-       trim bench keeps the old figure until a transient block run of the bank replaces
-       the DC one.
-     - scripts/offset_bench.py on trim runs; model_from_blocks in signoff/pending
+       trim bench kept the old figure until the transient block run of row 30 replaced
+       the DC one, and the DC bench is retired.
+     - the DC offset bench on trim runs, since retired; row 30
+   * - 30
+     - The model still takes no offset from a block. Its only offsets are the whole
+       circuit's own, and the DC block bench missed the running offsets, which come from
+       switching.
+     - high
+     - Beside segment 3 the trim bench runs a transient block deck of bias, input buffer,
+       clock generator, sampler bank and read-bus loads, which the top level instantiates
+       first in that order, so both decks draw the same mismatch. It reads each path's
+       written level and the carrier at the write buses and each read-bus load's offset,
+       and the model turns them into the pre-trim Fs/8 spur. Five threshold shifts are
+       printed from both decks and must agree.
+     - model_agreement, three samples; tests/test_bankrun.py
+   * - 31
+     - At ff, 1.7 V and 85 °C the smoke SNDR was 27.8 dB with the extracted bank, from a
+       slow transient in the first 100 ns after the tone reaches the output.
+     - high
+     - Not mended. Probes put the error on the sum nodes: the first rows written after
+       reset hold levels set by a floating write bus that drifts while its row switch
+       stays closed. A shared tail for the output amplifier was tried and not kept. The
+       crossing keeps a project row in a configuration of its own.
+     - crossing_sndr in signoff/crossing.toml, in CI, listed in signoff/pending; design
+       notes, "Crossing at ff, 1.7 V and 85 °C"
+   * - 32
+     - On a fresh machine ``make sim`` stopped with "No module named 'scipy'", because only
+       .ci/run installed the Python packages, and .ci/run did more than the README's test
+       command.
+     - medium
+     - ``make sim``, ``make test`` and ``make smoke`` install the packages that
+       pyproject.toml names, and .ci/run checks the tools and runs ``make test``.
+     - fresh clone with an empty HOME
+   * - 33
+     - The crossed corners had a runner of their own, and a bank block script read its
+       model header from an earlier run instead of the one signoff gives.
+     - medium
+     - The crossings are corners of crossed/delayline.toml, outside signoff/, and ``make
+       crossed`` runs ``signoff sim`` there. The bank block run is part of the trim bench
+       and takes $SIGNOFF_HEADER. Both scripts are retired.
+     - make crossed; trim bench
+   * - 34
+     - A bank-only block deck leaves out the read-bus load of each path, whose offset
+       reaches every sample of its path one to one, so the model would miss the spur by
+       more than 3 dB in a third of samples.
+     - high
+     - The read-bus loads are a block of their own (read_load), placed right after the
+       bank in the top level and in the block deck. The model adds each path's load
+       offset to its read-bus offset and prints the spur with and without that term.
+     - model_agreement with and without the load term, three samples
+   * - 35
+     - CI did not close on the plan's numbers: about 48,000 CPU seconds, 101 minutes of
+       eight busy cores, before any block run or crossing row.
+     - high
+     - The bank block runs fill the cores that segment 3 leaves idle, the crossing row
+       runs beside the trim chain, and the README gives each bench's CPU seconds.
+     - clean-clone CI time and CPU seconds in the README
+   * - 36
+     - Seventeen multi-finger devices had m but no mult, so each drew the mismatch of a
+       single finger (the output amplifier, the input followers and their sinks, and
+       eleven bias mirrors).
+     - high
+     - Every multi-finger device carries mult equal to its m. The trim bench prints each
+       sample's output mean and fitted step.
+     - trim bench, three samples
+   * - 37
+     - With device bypass a whole-circuit run could start false twice and run without
+       bypass, about 40 % slower, so one trim sample ran past its time limit.
+     - medium
+     - Every whole-circuit run solves its operating point without bypass, pauses after
+       five points, turns bypass back on and resumes. The checked start stays, with a
+       longer Newton solve and then source stepping as its restarts.
+     - 54 decks at tt, ss_cold and ff_hot: 11 started false before, 0 after; design
+       notes, "Operating point solved without device bypass"

@@ -100,7 +100,8 @@ A segment whose initial solution shows the false state that device bypass can le
 below a quarter of the supply or the outputs below half of it) is stopped as soon as
 ngspice prints that solution and started again with 400 Newton iterations for the
 operating point in place of 100 (option itl1), and if that starts false too, without
-bypass, which takes about 40 % longer. Segments 1 and 2 run together, then segment 3 alone, then segments 4 and 5. Each
+bypass, which takes about 40 % longer. Segments 1 and 2 run together, then segment 3 beside
+the bank block run, then segments 4 and 5. Each
 process runs on one thread, with the KLU solver that the harness selects and the device
 bypass of the configuration, and holds about 2 GB. With three samples side by side a trim
 bench runs six ngspice processes at once.
@@ -127,56 +128,43 @@ offset. A miss is counted in ``draw_misses`` rather than stopping the bench, bec
 that moves the path means also misses, and that is a fault of the circuit to be shown, not
 hidden.
 
-Block offsets
--------------
+Bank block run
+--------------
 
-The model's pre-trim spur should come from path offsets of the blocks alone, so that it never
-sees the output of the whole circuit. ``scripts/offset_bench.py`` reads them for the sample
-of an earlier trim run, but the trim bench does not run it yet, and ``model_error_db``
-still takes the offsets of segment 1. The block offset deck contains the same top level,
-instance by instance and in the same order, with the same header and cells, so ngspice draws
-the same mismatch for every device. The clock generator and the row drivers stay in place
-for their draws, but the nets they drive are cut from them and held by DC sources:
+The model's pre-trim spur comes from a block run of the bank, so it never sees the output of
+the whole circuit. Beside segment 3, each sample runs a deck of the top level cut after the
+read-bus loads: bias, input buffer, clock generator, sampler bank and read-bus loads, in the
+top level's own order and with the same header and cells. ngspice draws mismatch device by
+device in the order of the flattened netlist, so every device of the block deck gets the
+draw it has in the whole circuit. Each write bus is loaded as its storage array loads it:
+one cell written, its read rows off, and the 15 idle cells as one switch per side. The row
+latches on CKA and CKB are replaced by 140 fF each.
 
-======================================  =====  ============================================
-Nets                                    Level  Effect
-======================================  =====  ============================================
-``P0`` to ``P7``, ``EN0`` to ``EN7``    vdd    samplers track, buffers on
-``CKA``, ``CKB``                        vdd    code latches transparent
-their complements                       0
-``AWr``, ``ARr``, ``BWr``, ``BRr``      vdd    row r written and read in every path
-the same nets of other rows             0
-``T0``                                  vdd    stage 3 passes path 0 to the output
-``T1`` to ``T7``, ``CKL``               0
-======================================  =====  ============================================
+The block run uses the harness's clock, reset and reference, every code at zero, the input
+shorted until 80 ns and then the 21.875 MHz tone of segment 2 rising over its first cycle,
+and runs 475 ns. A written level is ``WP`` less ``WN`` 50 ps before the row latch of the
+path's group that follows the fall of its enable, which is the level that the cell keeps.
+Its sampling instant is the last fall of the path's phase before that. The shorted offsets
+are the means of the written levels of the samples taken from 30 to 80 ns. With the tone,
+the bench takes 16 samples a path once the tone has risen, which hold seven whole cycles,
+and fits one offset a path and one sine common to all paths at the sampling instants. This
+gives the written offsets and the carrier at the write buses. The read-bus loads are not
+switched, so each path's load offset is its ``RDP`` less ``RDN`` over the run, and a load
+that moves by more than 1 mV stops the bench.
 
-The input is shorted at 0.9 V through the input buffer, the trim codes are zero and the
-bias block runs from its 10 µA reference, as in segment 1. Each path's sample therefore
-passes through its buffer, one cell, that cell's read inverter and the read bus load of the
-array. The deck takes one operating point for each of the 16 rows, and a path's offset is
-its read-bus difference (``RDP`` less ``RDN``) averaged over the rows. The offsets are
-referred to the output by the gain from read bus 0 to the differential output, taken from
-an AC analysis of the same deck at 21.875 MHz, and are taken relative to the mean of the
-eight paths like those of segment 1. A phase above 10° stops the run, because the gain is
-then not flat.
+The read inverter of a cell drives a copy of itself, so the read stage has a gain of −1 and
+a load's trip point sets the bus level one to one. The model therefore puts each path's
+offset on the read bus as the written offset with its sign inverted plus the load offset,
+and the carrier as the written carrier, and turns them into the Fs/8 spur. It leaves out
+the mean of the 16 read inverters of each path, about 1 mV, and the injection of the write
+and stage-3 switches. The bench prints the model spur with and without the load term, the
+model's path offsets referred to the output beside those of segment 2, and the tone's shift
+of each path mean in the bank beside the whole circuit's (segment 2 less segment 1).
 
-A second deck holds every line of the segment decks ahead of their ``.control`` block and
-prints the threshold shift (``delvto``) of six transistors: the first of the top level, a
-buffer transistor of paths 0 and 5, a read inverter transistor of paths 1 and 6, and the
-last transistor of the output amplifier. The block deck prints the same six, and the run
-stops unless every pair agrees to the printed six digits. To read the block offsets of an
-earlier trim run, give its sample folder and a folder for the decks (the first must hold
-``segment1/deck.sp``):
-
-.. code-block:: sh
-
-   python3 scripts/offset_bench.py build/signoff/delayline/spec/trim/tt_sample_1 /tmp/offsets
-
-The draws coincide, and the ±16 calibration codes move the paths by the same amount in the
-block deck as in the whole circuit (within 1.9 mV of 13 to 15 mV). The zero-code offsets do
-not: their correlation with the whole circuit's offsets was −0.26, 0.45, −0.03 and 0.23 in
-four samples, and the model spur from the block offsets missed the transistor spur by
-−6.2 dB in one of them (design notes, "Path offsets are not DC offsets").
+Every segment deck and the block deck print the threshold shift (``delvto``) of five
+transistors: the first of the top level, a buffer transistor of paths 0 and 5, and the
+read-bus load NMOS of paths 1 and 7, the last transistor that the two decks share. The bench
+stops unless the block deck and segment 3 agree on every one to the printed six digits.
 
 Running the bench
 -----------------
@@ -225,7 +213,7 @@ Figure                  Segment  Meaning                                        
 ``spur_dbc``            4        largest Fs/8 spur after trim                         at most -50
 ``untrimmed_spur_dbc``  2        largest Fs/8 spur before trim                        printed
 ``sfdr_db``             5        SFDR after trim                                      at least 50
-``model_error_db``      1, 2     model Fs/8 spur less the transistors', before trim   within ±3
+``model_error_db``      2, bank  model Fs/8 spur less the transistors', before trim   within ±3
 ``trimmed_sndr_db``     4        SNDR after trim under mismatch                       at least 30
 ``paths_at_limit``      final    paths whose code is at -63 or +63                    printed
 ``residue_rms_mv``      1, 5     rms path offset after trim, input shorted            printed
@@ -234,9 +222,8 @@ Figure                  Segment  Meaning                                        
 ======================  =======  ===================================================  ===========
 
 All spurs are in dBc and come from the 128-point spectrum of the held samples, taking the
-largest of bins 16, 32, 48 and 64. The model spur is computed from the segment 1 path
-offsets and the segment 2 carrier amplitude, so it checks the model's spur arithmetic but
-not its offsets. ``sfdr_db`` is a stretch row. The limits of
+largest of bins 16, 32, 48 and 64. The model spur comes from the bank block run alone.
+``sfdr_db`` is a stretch row. The limits of
 ``trimmed_sndr_db`` and ``draw_misses`` are the project's own rows.
 
 The bench exits with an error, and prints no figures, when an ngspice run fails, a trim pin

@@ -159,6 +159,8 @@ def deck(phase, header, netlist, vdd, capacitors, bank_node):
         "* Sample, write, read and amplify",
         f"xsb VDD VSS FP FN {bank_ports} sampler_bank",
         f"xarr0 WP0 WN0 RDP0 RDN0 {rows} VDD VSS storage_array",
+        "xrlp0 RDP0 VDD VSS read_bus_load",
+        "xrln0 RDN0 VDD VSS read_bus_load",
         "xrec " + " ".join([f"RDP{k}" for k in range(PATHS)] + [f"RDN{k}" for k in range(PATHS)]
                            + [f"T{k}" for k in range(PATHS)] + [f"T{k}B" for k in range(PATHS)])
         + " SUMP SUMN VDD VSS recombiner",

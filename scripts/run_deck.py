@@ -1,6 +1,7 @@
 """Whole-circuit deck with a checked start."""
 
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -46,6 +47,8 @@ def main():
     say(f"{deck} at {os.environ.get('SIGNOFF_CORNER', '')}: started")
     run_all([Run(folder, deck_text(ROOT / deck, header, netlist, folder), corner_vdd(), deck,
                  say, log="run.log", deck_name="run.sp")])
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    say(f"ngspice used {cpu.ru_utime + cpu.ru_stime:.0f} CPU s")
     done = subprocess.run([sys.executable, "-m", post], cwd=ROOT)
     if done.returncode:
         raise RunError(f"{post} exited with {done.returncode}")

@@ -11,9 +11,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from sugarcap import trimbench
+from sugarcap import bankrun, trimbench
 from sugarcap.bench import INPUT_AMPLITUDE, corner_vdd, load, output_samples, report
 from sugarcap.measure import MeasureError, spectrum
+from sugarcap.model import bank_spur_dbc, read_bus_offsets
 from sugarcap.spicerun import Run, RunError, run_all
 from sugarcap.trim import (CODE_LIMIT, PATHS, TrimError, calibration_codes, chord_steps,
                            second_pass, trim)
@@ -34,6 +35,7 @@ SETTLE = 2 * FRAME
 NOMINAL_GAIN = 1.55
 
 PARENTS = ["circuit/storage_array.spice", "circuit/delayline.spice", "circuit/pointer_logic.spice"]
+TOP = "circuit/delayline.spice"
 HARNESS = "benches/harness.sp"
 
 
@@ -92,11 +94,15 @@ class Bench:
                          for name in PARENTS]
         self.harness = trimbench.resolve_include(ROOT / HARNESS, ROOT, common, run_folder)
 
+        # Compare a few draws of the front end, the bank and the read-bus loads between decks
+        self.devices = bankrun.draw_devices(bankrun.library_of(self.netlist, self.includes))
+
     def segment_run(self, segment):
-        """Write the deck of a segment; its run starts again without bypass where it starts false."""
+        """Write the deck of a segment; its run solves the operating point without bypass and starts again where it starts false."""
         deck = trimbench.segment_deck(self.header, self.netlist, self.includes, self.harness,
                                       segment.amplitude, segment.freq, segment.codes,
-                                      segment.later, segment.stop, segment.tone_on)
+                                      segment.later, segment.stop, segment.tone_on,
+                                      self.devices)
 
         # Check that the decks differ in parameters alone
         trimbench.check_same_devices([*self.decks, deck])
@@ -116,6 +122,29 @@ class Bench:
         """Run segments side by side and measure each."""
         texts = run_all([self.segment_run(segment) for segment in segments])
         return [self.measure(segment, text) for segment, text in zip(segments, texts)]
+
+    def bank_run(self, codes):
+        """Bank block run at the codes, with the input shorted and then the untrimmed tone."""
+        folder = self.folder / "bank"
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "bank.txt").unlink(missing_ok=True)
+        deck = bankrun.deck(self.header, self.netlist, ROOT / TOP, codes, self.devices)
+        say(f"bank block run, codes {' '.join(f'{code:+d}' for code in codes)}: started")
+        return Run(folder, deck, self.vdd, "bank block run", say, check=bankrun.check_start)
+
+    def run_beside_bank(self, segment, codes):
+        """Run a segment with the bank block run beside it; the segment's result and the bank's."""
+        run = self.segment_run(segment)
+        bank = self.bank_run(codes)
+        text, bank_text = run_all([run, bank])
+        whole = bankrun.draws(text, self.devices)
+        block = bankrun.draws(bank_text, self.devices)
+        for device, first, second in zip(self.devices, block, whole):
+            say(f"draw of {device}: delvto {first * 1e3:+.4f} mV in the bank run, "
+                f"{second * 1e3:+.4f} mV in segment {segment.number}")
+        bankrun.check_draws(block, whole, self.devices)
+        say("the draws coincide")
+        return self.measure(segment, text), bankrun.read_data(self.folder / "bank" / "bank.txt")
 
     def measure(self, segment, text):
         name = f"segment {segment.number}"
@@ -196,6 +225,47 @@ def residue_offsets(shorted, late, count):
     return shorted.offsets + change
 
 
+def compare_model(bank, vdd, untrimmed, shorted, amplitude):
+    """Model Fs/8 spur from the bank run less the untrimmed tone's, with and without the
+    read-bus loads; prints the model's path offsets and the tone shift beside the whole circuit's."""
+    written = bankrun.written_levels(bank, vdd)
+    bank_shorted = bankrun.shorted_offsets(written)
+    write_offsets, write_amplitude = bankrun.tone_fit(written)
+    loads = bankrun.read_load_offsets(bank)
+    model_spur = bank_spur_dbc(write_offsets, write_amplitude, loads)
+    model_spur_bank = bank_spur_dbc(write_offsets, write_amplitude)
+    model_error = trimbench.model_error_db(model_spur, untrimmed.figures)
+    measured = untrimmed.figures["fs8_spur_dbc"]
+    say(f"bank run: carrier {write_amplitude * 1e3:.2f} mV at the write buses, written offsets "
+        f"with the tone (mV) {millivolts(write_offsets - write_offsets.mean())}")
+    say(f"bank run: read-bus load offsets (mV) {millivolts(loads - loads.mean())}")
+
+    # Refer the bank's offsets to the output through the measured gain
+    referral = amplitude / write_amplitude
+    model_offsets = read_bus_offsets(write_offsets, loads) * referral
+    model_offsets -= model_offsets.mean()
+    bank_shift = -(write_offsets - bank_shorted) * referral
+    bank_shift -= bank_shift.mean()
+    whole_shift = untrimmed.offsets - shorted.offsets
+    say(f"model path offsets at the output (mV): {millivolts(model_offsets)}, whole circuit with "
+        f"the tone {millivolts(untrimmed.offsets)}, correlation "
+        f"{np.corrcoef(model_offsets, untrimmed.offsets)[0, 1]:+.2f}")
+    say(f"tone shift of the path means at zero codes, at the output (mV): bank "
+        f"{millivolts(bank_shift)} ({rms(bank_shift) * 1e3:.2f} rms), whole circuit "
+        f"{millivolts(whole_shift)} ({rms(whole_shift) * 1e3:.2f} rms)")
+    say(f"model Fs/8 spur before trim {model_spur:.2f} dBc with the read-bus loads, "
+        f"{model_spur_bank:.2f} dBc from the bank alone, transistors {measured:.2f} dBc: model "
+        f"less transistors {model_error:+.2f} dB ({model_spur_bank - measured:+.2f} dB without "
+        f"the loads)")
+    say("the model leaves out the mean of each path's 16 read inverters and the injection of "
+        "the write and stage-3 switches")
+    return model_error
+
+
+def rms(values):
+    return float(np.sqrt(np.mean(np.square(values))))
+
+
 def main():
     bench = Bench()
     seed = os.environ.get("SIGNOFF_SEED", "")
@@ -223,9 +293,9 @@ def main():
 
     # Read the residue of the first-pass codes with the input shorted, and move each code by
     # its residue over the mean step that the path showed between zero and that code
-    refine, = bench.run(
+    refine, bank = bench.run_beside_bank(
         Segment(3, "shorted input at the first-pass codes", 0.0, LOW_TONE, first,
-                stop=trimbench.REFINE_STOP, window=trimbench.REFINE_SAMPLES))
+                stop=trimbench.REFINE_STOP, window=trimbench.REFINE_SAMPLES), zero)
     first_residue = residue_offsets(shorted, refine, trimbench.REFINE_SAMPLES)
     chords, rejected = chord_steps(shorted.offsets, first_residue, first, steps)
     final, at_limit = second_pass(first, first_residue, chords)
@@ -276,15 +346,17 @@ def main():
     say(f"offsets after trim, shorted (mV): {millivolts(residue)}")
     say(f"trimmed 21.875 MHz tone: SNDR {low.figures['sndr_db']:.1f} dB under mismatch")
 
-    # Compare the model with the transistors before trim
-    model_error = trimbench.model_error_db(shorted.offsets, untrimmed.figures)
+    # Predict the untrimmed spur from the bank run alone
+    model_error = compare_model(bank, bench.vdd, untrimmed, shorted, amplitude)
+    say(f"sample output mean {np.mean(shorted.values) * 1e3:+.2f} mV with the input shorted, "
+        f"fitted step {result.step * 1e3:+.3f} mV per code")
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     seconds = cpu.ru_utime + cpu.ru_stime
     simulated = (trimbench.CAL_STOP + 2 * trimbench.STOP + trimbench.REFINE_STOP
                  + trimbench.LATE_STOP) * 1e9
-    say(f"ngspice used {seconds:.0f} CPU s for 5 segments, {seconds / simulated:.2f} CPU s per "
-        f"simulated ns")
+    say(f"ngspice used {seconds:.0f} CPU s for 5 segments and the bank block run, "
+        f"{seconds / simulated:.2f} CPU s per simulated ns of the segments")
 
     report("spur_dbc", low.figures["fs8_spur_dbc"])
     report("untrimmed_spur_dbc", untrimmed.figures["fs8_spur_dbc"])

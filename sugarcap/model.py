@@ -59,6 +59,28 @@ def fs8_spur_dbc(offsets, amplitude):
     return spurs[worst], worst
 
 
+# Read stage, a read inverter into a self-biased copy of itself
+READ_GAIN = -1.0
+
+
+def read_bus_offsets(write_offsets, load_offsets=None, read_gain=READ_GAIN):
+    """Path offsets on the read buses: each written offset through the read stage, plus the
+    trip point of the path's read-bus load, which sets the bus level one to one."""
+    written = np.asarray(write_offsets, dtype=float)
+    loads = np.zeros(PATHS) if load_offsets is None else np.asarray(load_offsets, dtype=float)
+    _path_series(written, "write offsets")
+    _path_series(loads, "read-bus load offsets")
+    return read_gain * written + loads
+
+
+def bank_spur_dbc(write_offsets, write_amplitude, load_offsets=None, read_gain=READ_GAIN):
+    """Pre-trim Fs/8 spur in dBc from the written path offsets and carrier of the bank and the
+    read-bus load offsets, all referred to the read buses."""
+    offsets = read_bus_offsets(write_offsets, load_offsets, read_gain)
+    spur, _ = fs8_spur_dbc(offsets, abs(read_gain) * write_amplitude)
+    return spur
+
+
 def gain_spurs_dbc(gains, freq, fs=FS):
     """Spurs in dBc at k Fs/8 +- freq from per-path gains, keyed by frequency within 0 .. Fs/2."""
     coefficients = _path_series(gains, "gains")

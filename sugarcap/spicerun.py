@@ -9,6 +9,7 @@ _TABLE = re.compile(r"Initial Transient Solution\s*\n-+\s*\n(.*?)(?:\n\s*\n|\Z)"
 _WHOLE_TABLE = re.compile(r"Initial Transient Solution\s*\n-+\s*\n.*?\n\s*\n", re.S)
 _BYPASS = re.compile(r"^\s*option\s+bypass\s*=\s*1\s*$", re.I | re.M)
 _TRAN = re.compile(r"^\s*tran\s", re.I)
+_ANALYSIS = re.compile(r"^\s*\.(tran|op|ac|dc|noise|tf|pz|disto|sens|pss)\b", re.I)
 _LOG_ERROR = re.compile(
     r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
     r"could not find|unable to open|no such vector|failed!|undefined parameter|"
@@ -21,8 +22,13 @@ POLL = 2
 # Iteration limit of the plain Newton solve of the operating point, on a second try
 NEWTON_ITERATIONS = 400
 
-# Ways to start a run: as written, with a longer Newton solve, then without device bypass
-STARTS = ("as written", "with a longer Newton solve of the operating point", "without device bypass")
+# Transient points taken without device bypass before the run is paused to turn it back on
+PAUSE_AFTER = 5
+
+# Ways to start a run, each with the operating point solved without device bypass
+STARTS = ("with the operating point solved without device bypass",
+          "with a longer Newton solve of the operating point",
+          "with source stepping in place of gmin stepping")
 
 
 class RunError(ValueError):
@@ -85,13 +91,84 @@ def _before_tran(deck, option):
     raise RunError("the deck has no tran line in a .control block")
 
 
+def transient(deck):
+    """True where the deck runs tran from its .control block."""
+    control = False
+    for line in deck.splitlines():
+        if line.strip().lower() == ".control":
+            control = True
+        elif line.strip().lower() == ".endc":
+            control = False
+        elif control and _TRAN.match(line):
+            return True
+    return False
+
+
+def seeded_start(deck):
+    """The deck with its operating point solved without device bypass, and its transient
+    run on from that point with the deck's own bypass setting.
+
+    The tran line becomes a .tran card started by run, because ngspice applies an option
+    changed during a pause only to a run started that way. The run stops after its first
+    few points, takes the bypass setting back and resumes. ngspice reports the pause with
+    the last message of the operating point solve, such as "Too many iterations without
+    convergence" after a failed plain Newton solve, and the run goes on all the same.
+    """
+    lines = deck.splitlines()
+    control = None
+    for number, line in enumerate(lines):
+        if line.strip().lower() == ".control":
+            control = number
+        elif line.strip().lower() == ".endc":
+            control = None
+        elif control is None and _ANALYSIS.match(line):
+            raise RunError(f"the deck has an analysis card of its own ({line.strip()}), "
+                           f"which run would start too")
+        elif control is not None and _TRAN.match(line):
+            # Refuse a second transient, which the pause would stop after its first points too
+            later = [rest for rest in lines[number + 1:] if _TRAN.match(rest)]
+            if later:
+                raise RunError(f"the deck runs a second transient ({later[0].strip()})")
+            start = [
+                "if $?bypass",
+                "  set transient_bypass=$bypass",
+                "else",
+                "  set transient_bypass=0",
+                "end",
+                "option bypass=0",
+                f"stop after {PAUSE_AFTER}",
+                "run",
+                "option bypass=$transient_bypass",
+                "resume",
+            ]
+            return "\n".join([*lines[:control], "." + line.strip(), *lines[control:number],
+                              *start, *lines[number + 1:]]) + "\n"
+    raise RunError("the deck has no tran line in a .control block")
+
+
 def longer_newton(deck):
     """The deck with room for the plain Newton solve of the operating point.
 
-    With 400 iterations in place of 100, the operating point of the decks that fell into
-    the false state converged without gmin stepping, where that state arises.
+    With 400 iterations in place of 100, the plain Newton solve of some decks converges
+    without the gmin stepping that can end in the false state.
     """
     return _before_tran(deck, f"option itl1={NEWTON_ITERATIONS}")
+
+
+def source_stepping(deck):
+    """The deck with gmin stepping skipped, so that a failed Newton solve goes on to source stepping."""
+    return _before_tran(deck, "option gminsteps=0")
+
+
+def start_deck(deck, attempt=0):
+    """The deck as it is run on the given start; a deck with no transient runs as written."""
+    if not transient(deck):
+        return deck
+    if attempt >= 1:
+        deck = longer_newton(deck)
+    if attempt >= 2:
+        deck = source_stepping(deck)
+    return seeded_start(deck)
 
 
 def without_bypass(deck):
@@ -105,13 +182,17 @@ class Run:
     """One ngspice run of a deck with a checked start.
 
     Gmin stepping with device bypass can leave the operating point in a false state (IREF
-    near 0 V, the clock generator at mid-rail), and which deck falls into it changes with
-    any edit. The run is stopped as soon as its initial solution shows that state and
-    started again with a longer Newton solve of the operating point, and if that starts
-    false too, without bypass, which costs about 40 % more time.
+    near 10 mV, the clock generator at mid-rail), and which deck falls into it changes with
+    any edit. The operating point is therefore solved without bypass, and the transient
+    goes on from it with bypass. The run is still stopped as soon as its initial solution
+    shows the false state, and started again with a longer Newton solve of the operating
+    point, then with source stepping in place of gmin stepping. check reads the start from
+    the log and raises RunError where it is false.
     """
 
-    def __init__(self, folder, deck, vdd, label, say, log="ngspice.log", deck_name="deck.sp"):
+    def __init__(self, folder, deck, vdd, label, say, log="ngspice.log", deck_name="deck.sp",
+                 check=check_start):
+        self.check = check
         self.folder = Path(folder)
         self.deck = deck
         self.vdd = vdd
@@ -128,12 +209,7 @@ class Run:
         self.attempt = attempt
         self.checked = False
         self.folder.mkdir(parents=True, exist_ok=True)
-        deck = self.deck
-        if attempt >= 1:
-            deck = longer_newton(deck)
-        if attempt >= 2:
-            deck = without_bypass(deck)
-        (self.folder / self.deck_name).write_text(deck)
+        (self.folder / self.deck_name).write_text(start_deck(self.deck, attempt))
         with open(self.log, "w") as log:
             self.process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", self.deck_name],
                                             cwd=self.folder, stdin=subprocess.DEVNULL, stdout=log,
@@ -148,7 +224,7 @@ class Run:
             if start_printed(text):
                 self.checked = True
                 try:
-                    check_start(text, self.vdd)
+                    self.check(text, self.vdd)
                 except RunError as error:
                     if self.attempt + 1 < len(STARTS):
                         self.say(f"{self.label}: {error}; starting it again "
@@ -160,7 +236,7 @@ class Run:
         if code is not None and self.begun is not None:
             self.say(f"{self.label}: ngspice finished with exit code {code} after "
                      f"{time.monotonic() - self.begun:.0f} s"
-                     + ("" if self.attempt == 0 else f", {STARTS[self.attempt]}"))
+                     + ("" if self.attempt == 0 else f", started {STARTS[self.attempt]}"))
             self.begun = None
         return code
 
@@ -172,7 +248,7 @@ class Run:
     def result(self):
         """The log of a finished run; fails where ngspice failed or the start is false."""
         text = self.finished_log()
-        check_start(text, self.vdd)
+        self.check(text, self.vdd)
         return text
 
     def finished_log(self):

@@ -7,7 +7,6 @@ from pathlib import Path
 import numpy as np
 
 from .frames import rising_edges
-from .model import fs8_spur_dbc
 from .spicerun import RunError
 from .trim import CODE_LIMIT, PATHS, encode, path_offsets
 
@@ -209,10 +208,11 @@ def nominal_step(amplitude, input_amplitude, lsb=INPUT_LSB):
     return lsb * amplitude / input_amplitude
 
 
-def model_error_db(offsets, figures):
-    """Model Fs/8 spur from the path offsets, less the measured one, in dB."""
-    model, _ = fs8_spur_dbc(offsets, carrier_amplitude(figures))
-    return model - figures["fs8_spur_dbc"]
+def model_error_db(model_spur, figures):
+    """Model Fs/8 spur less the one measured on the whole circuit, in dB."""
+    if not np.isfinite(model_spur):
+        raise TrimBenchError(f"the model spur is {model_spur!r}")
+    return float(model_spur - figures["fs8_spur_dbc"])
 
 
 def predicted_residuals(offsets, codes, step):
@@ -253,11 +253,12 @@ def check_same_devices(decks):
 
 
 def segment_deck(header, netlist, includes, harness, amplitude, freq, codes, later=None,
-                 stop=STOP, tone_on=TONE_ON):
+                 stop=STOP, tone_on=TONE_ON, draws=()):
     """Deck of one segment: the circuit at code 1 with the given input tone and trim codes.
 
     The codes move to later at CODE_SWITCH, where later is given. Device bypass is set in
-    its own line, so that a run can start again without it.
+    its own line, so that a run can start again without it. The deck prints the threshold
+    shift of each device in draws before its run.
     """
     pins = pin_parameters(codes)
     late_pins = pin_parameters(codes if later is None else later)
@@ -288,7 +289,9 @@ def segment_deck(header, netlist, includes, harness, amplitude, freq, codes, lat
     for path in range(PATHS):
         lines.append(".param " + " ".join(f"u{name[1:]}={bit}"
                                           for name, bit in late_pins[7 * path:7 * path + 7]))
-    lines += ["", ".control", "set num_threads=1", "save v(outp) v(outn) v(ckl) v(valid)"]
+    lines += ["", ".control", "set num_threads=1"]
+    lines += [f"print @{device}[delvto]" for device in draws]
+    lines += ["save v(outp) v(outn) v(ckl) v(valid)"]
     for path in range(PATHS):
         lines.append("save " + " ".join(f"v({name})" for name, _ in pins[7 * path:7 * path + 7]))
     lines += ["option bypass=1", f"tran 50p {stop:.6g}"]

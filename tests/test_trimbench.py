@@ -7,6 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from sugarcap.model import bank_spur_dbc
+
 from sugarcap.measure import spectrum
 from sugarcap.trim import encode
 from sugarcap.trimbench import (
@@ -318,26 +320,28 @@ def test_carrier_amplitude_of_a_known_tone():
 
 
 @pytest.mark.parametrize("fund_bin", [7, 15])
-def test_model_error_is_zero_for_the_offsets_of_the_samples(fund_bin):
+def test_model_error_is_zero_where_the_bank_offsets_match_the_samples(fund_bin):
     path = np.arange(8)
     offsets = 1e-3 * np.cos(2 * np.pi * path / 8) + 0.4e-3 * np.cos(np.pi * path) + 0.1
     figures = spectrum(held_output(offsets, 0.1, fund_bin, 6)[0], fund_bin)
     assert figures["fs8_spur_dbc"] == pytest.approx(-40.0, abs=1e-9)
-    assert model_error_db(offsets, figures) == pytest.approx(0.0, abs=1e-9)
+    model = bank_spur_dbc(-offsets, 0.1)
+    assert model_error_db(model, figures) == pytest.approx(0.0, abs=1e-9)
 
 
 def test_model_error_has_the_sign_of_the_model_less_the_transistors():
     figures = spectrum(held_output(OFFSETS, 0.1, 7, 1)[0], 7)
-    assert model_error_db(2 * OFFSETS, figures) == pytest.approx(20 * np.log10(2), abs=1e-9)
-    assert model_error_db(OFFSETS / 2, figures) == pytest.approx(-20 * np.log10(2), abs=1e-9)
+    assert model_error_db(bank_spur_dbc(2 * OFFSETS, 0.1), figures) == pytest.approx(
+        20 * np.log10(2), abs=1e-9)
+    assert model_error_db(bank_spur_dbc(OFFSETS / 2, 0.1), figures) == pytest.approx(
+        -20 * np.log10(2), abs=1e-9)
 
 
-def test_model_error_rejects_garbled_offsets():
-    figures = spectrum(held_output(OFFSETS, 0.1, 7, 1)[0], 7)
-    with pytest.raises(ValueError):
-        model_error_db(OFFSETS[:7], figures)
+def test_model_error_rejects_a_missing_figure():
+    with pytest.raises(TrimBenchError):
+        model_error_db(np.nan, {"fs8_spur_dbc": -40.0})
     with pytest.raises(KeyError):
-        model_error_db(OFFSETS, {"fs8_spur_dbc": -40.0})
+        model_error_db(-40.0, {})
 
 
 # Decks

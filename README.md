@@ -139,23 +139,25 @@ the output about 1.5 frames later.
 
 ## Running it
 
-You need the tools of the `chip` machine: ngspice 45 with d_cosim, Icarus Verilog, Yosys,
-OpenROAD with the flow scripts in `$FLOW_HOME`, Magic, Netgen and KLayout, the SKY130 kit in `$PDK_ROOT`, Python 3 with
-numpy and scipy, and `signoff`, the project's sign-off command. On a fresh machine:
+You need ngspice 45 built with d_cosim, Icarus Verilog, Yosys, OpenROAD with the flow scripts
+in `$FLOW_HOME`, Magic, Netgen and KLayout, the SKY130 kit in `$PDK_ROOT`, Python 3.11 or
+later with pip, GNU make, and `signoff`, the project's sign-off command. The make targets
+install the Python packages that pyproject.toml names (numpy, scipy and pytest) before they
+use them.
 
 | Command | What it does |
 |---|---|
 | `make sim` | builds the pointer logic and the extracted bank and runs the delay bench at tt; prints the delay errors at codes 8 and 16, the latency, SNDR and HD3 (about 35 minutes) |
-| `make test` | what CI runs: the Python tests, then `signoff run` on signoff/delayline.toml and, beside it, on signoff/sampler_bank.toml |
+| `make test` | what CI runs: the Python tests, then `signoff run` on signoff/delayline.toml and, beside it, on every other configuration in signoff/, then the open items of signoff/pending |
 | `make smoke` | the short whole-circuit run at tt (about 15 minutes) |
 | `make layout` | draws the sampler bank in Magic (build/layout/sampler_bank.gds) |
 | `make extract` | extracts the drawn bank and merges its fingers for the whole-circuit benches |
-| `make crossed` | each block's shortest bench at seven crossed corners, outside CI (about 90 minutes) |
+| `make crossed` | each block's shortest bench at the seven crossings declared in crossed/delayline.toml, outside CI, two simulations at a time (two hours or more) |
 
 `signoff run` ends with its verdict on the last line. Only `SIGNOFF PASS` means signed off.
 `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, each with its
-reason; CI prints that list. `.ci/run` installs the Python packages, builds from source and
-runs `make test`.
+reason, and `make test` prints that list at its end. `.ci/run` checks that the tools are on
+the path and runs `make test`.
 
 ## Simulation rate and CI time
 
@@ -199,9 +201,11 @@ the other benches have no CPU figure. The runs took:
 | startup | 3 | 1,200 | 2 to 3 |
 | trim | 3 | 505, 425, 145, 425, 485 | 4,499 to 4,501 |
 
-A run whose initial solution shows the false operating point is started again within
-about a minute, first with a longer Newton solve of the operating point and then without
-device bypass, which costs about 40 % more. In this run segments 3, 4 and 5 of trim sample 2 started false, and each started true again with the longer Newton solve, so no run went without bypass.
+Every whole-circuit run solves its operating point without device bypass and runs its
+transient with bypass. A run whose initial solution still shows the false operating point
+is started again within about a minute, first with a longer Newton solve of the operating
+point and then with source stepping in place of gmin stepping, and a run that starts false
+all three times fails.
 
 ## Changes from the reference design
 
@@ -237,4 +241,4 @@ that it is a deliberate test bug.
 | doc/design_notes.rst | design failures met while building, with cause and fix, and the front-end figures |
 | doc/logic.rst | the pointer logic, its testbenches and its flow |
 | doc/datasheet.rst | the user's view: ports, operating conditions, results per corner, noise, power and area |
-| doc/trim.rst | the offset trim procedure and its bench, and the block offset tool |
+| doc/trim.rst | the offset trim procedure, its bench and the bank block run behind the model |
