@@ -39,7 +39,7 @@ build/extracted/sampler_bank.spice: build/layout/sampler_bank.gds circuit/sample
 build/extracted/sampler_bank_merged.spice: build/extracted/sampler_bank.spice scripts/merge_extraction.py
 	$(PYTHON) scripts/merge_extraction.py $< $@
 
-pytest: deps
+pytest: deps rtl
 	$(PYTHON) -m pytest -q
 
 # Delay at tt: delay errors at codes 8 and 16, latency, SNDR and HD3
