@@ -11,6 +11,21 @@ xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.5
 xp Y A VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 .ends cg_drv
 
+* Line drivers that hold the enables on in reset, each as strong as cg_drv
+.subckt cg_nandd A B Y VDD VSS
+xn1 Y A m VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xn2 m B VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xp1 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xp2 Y B VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+.ends cg_nandd
+
+.subckt cg_nord A B Y VDD VSS
+xn1 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xn2 Y B VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xp1 m A VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xp2 Y B m VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+.ends cg_nord
+
 .subckt cg_nand A B Y VDD VSS
 xn1 Y A m VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 xn2 m B VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
@@ -169,38 +184,46 @@ xtv7 T7B T7 VDD VSS cg_drv
 
 * buffer enables, set as the group's row latch closes and reset
 * 1.25 ns before the path's sampler starts to track
+* Held on in reset, while every write row is selected, so the buffers bring every cell
+* to the bus level and no cell starts at a rail. Each driver is one gate from its latch
+* node, as the plain drivers were, so EN and ENB keep their order at every edge.
+* reset copies of their own for the 16 enable drivers, so the ring's reset lines keep their
+* load and the ring leaves reset with one token
+xre1 rst ren1 VDD VSS cg_inv
+xre2 ren1 enrst VDD VSS cg_drv
+xre3 enrst enrsn VDD VSS cg_drv
 xer0 q0 srb0 sr0 VDD VSS cg_nor
 xes0 q5 sr0 srb0 VDD VSS cg_nor
-xed0 srb0 EN0 VDD VSS cg_drv
-xedb0 sr0 EN0B VDD VSS cg_drv
+xed0 srb0 enrsn EN0 VDD VSS cg_nandd
+xedb0 sr0 enrst EN0B VDD VSS cg_nord
 xer1 q1 srb1 sr1 VDD VSS cg_nor
 xes1 q5 sr1 srb1 VDD VSS cg_nor
-xed1 srb1 EN1 VDD VSS cg_drv
-xedb1 sr1 EN1B VDD VSS cg_drv
+xed1 srb1 enrsn EN1 VDD VSS cg_nandd
+xedb1 sr1 enrst EN1B VDD VSS cg_nord
 xer2 q2 srb2 sr2 VDD VSS cg_nor
 xes2 q5 sr2 srb2 VDD VSS cg_nor
-xed2 srb2 EN2 VDD VSS cg_drv
-xedb2 sr2 EN2B VDD VSS cg_drv
+xed2 srb2 enrsn EN2 VDD VSS cg_nandd
+xedb2 sr2 enrst EN2B VDD VSS cg_nord
 xer3 q3 srb3 sr3 VDD VSS cg_nor
 xes3 q5 sr3 srb3 VDD VSS cg_nor
-xed3 srb3 EN3 VDD VSS cg_drv
-xedb3 sr3 EN3B VDD VSS cg_drv
+xed3 srb3 enrsn EN3 VDD VSS cg_nandd
+xedb3 sr3 enrst EN3B VDD VSS cg_nord
 xer4 q4 srb4 sr4 VDD VSS cg_nor
 xes4 q1 sr4 srb4 VDD VSS cg_nor
-xed4 srb4 EN4 VDD VSS cg_drv
-xedb4 sr4 EN4B VDD VSS cg_drv
+xed4 srb4 enrsn EN4 VDD VSS cg_nandd
+xedb4 sr4 enrst EN4B VDD VSS cg_nord
 xer5 q5 srb5 sr5 VDD VSS cg_nor
 xes5 q1 sr5 srb5 VDD VSS cg_nor
-xed5 srb5 EN5 VDD VSS cg_drv
-xedb5 sr5 EN5B VDD VSS cg_drv
+xed5 srb5 enrsn EN5 VDD VSS cg_nandd
+xedb5 sr5 enrst EN5B VDD VSS cg_nord
 xer6 q6 srb6 sr6 VDD VSS cg_nor
 xes6 q1 sr6 srb6 VDD VSS cg_nor
-xed6 srb6 EN6 VDD VSS cg_drv
-xedb6 sr6 EN6B VDD VSS cg_drv
+xed6 srb6 enrsn EN6 VDD VSS cg_nandd
+xedb6 sr6 enrst EN6B VDD VSS cg_nord
 xer7 q7 srb7 sr7 VDD VSS cg_nor
 xes7 q1 sr7 srb7 VDD VSS cg_nor
-xed7 srb7 EN7 VDD VSS cg_drv
-xedb7 sr7 EN7B VDD VSS cg_drv
+xed7 srb7 enrsn EN7 VDD VSS cg_nandd
+xedb7 sr7 enrst EN7B VDD VSS cg_nord
 
 * wire estimates to the sampler bank, the recombiner and the buffers
 cwp0 P0 VSS 30f

@@ -67,8 +67,12 @@ Code                        1 to 16
 =========================== ================================================
 
 A code change is taken at the next CKL edge and reaches the output about 1.5 frames later.
-After reset, VALID rises at the third CKL edge and the first valid output follows one frame
-later.
+While RSTN is low, every write row is selected and every buffer is on, so every cell of the
+store takes the bus level. Hold RSTN low until the bias has settled, and for at least 100 ns:
+a buffer loaded by its 16 cells has a time constant of about 18 ns at ss_cold (16 times its
+1.1 ns with one cell, an estimate, not simulated). The benches start in reset at the
+operating point, where the cells already sit at the bus level. After reset, VALID rises at the third CKL edge and the first valid output follows one
+frame later.
 
 Performance
 -----------

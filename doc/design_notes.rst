@@ -427,15 +427,14 @@ sweep were not run), and the extracted bank's track constant (bank_track) of 0.3
 0.110, 0.194, 0.177, 0.167 and 0.205 ns in the order of the table. The 0.340 ns at ss_hot
 misses the 0.25 ns of the project's track_tau row and is listed in signoff/pending. The
 crosspath bench was not run there, and the smoke bench only at ff_hot_low (27.85 dB, see
-"Crossing at ff, 1.7 V and 85 °C").
+"Crossing at ff, 1.7 V and 85 °C: cells that start at VDD"; 39.90 dB since then).
 
-Crossing at ff, 1.7 V and 85 °C (open)
-   At ff, 1.7 V and 85 °C with fast passives (corner ff_hot_low) the smoke SNDR is 27.85 dB
-   against 30 dB (extracted bank, ``signoff run signoff/crossing.toml``). The delayed tone
-   reaches the output at 96 ns, since the first row that holds it is written at about
-   65 ns, so the output sees the tone start at full amplitude. The fit residual starts at
-   -8 to -12 mV and ends at +3 to +7 mV. The same deck with the input held at its common
-   mode leaves 0.10 mV rms, so the error needs the signal to show.
+Crossing at ff, 1.7 V and 85 °C: cells that start at VDD
+   At ff, 1.7 V and 85 °C with fast passives (corner ff_hot_low) the smoke SNDR was
+   27.85 dB against 30 dB (extracted bank, ``signoff run signoff/crossing.toml``). The
+   delayed tone reaches the output at 96 ns, and the fit residual started at -8 to -12 mV
+   and ended at +3 to +7 mV. The same deck with the input held at its common mode left
+   0.10 mV rms, so the error needed the signal to show.
 
    The couplings and the bias are not the cause. In a run of the smoke deck with probes,
    the output amplifier's gates follow 0.91 times the sum nodes through a high-pass of 80
@@ -461,24 +460,52 @@ Crossing at ff, 1.7 V and 85 °C (open)
    change of its current, and its gain is lowest on the paths with the largest swing.
    That cancels most of the spread, and the output path gains fall within ±4 %.
 
-   The levels are set in the write path. A cell's row switch stays closed for the whole
-   frame, while the buffer drives the write bus for only 7.5 ns of it. Both buses drop by
-   about 24 mV when their buffer turns off. The floating bus of path 0 then rises by about
-   2.4 mV/ns (601 to 654 mV from 73 to 84 ns), and the row switch opens as the next enable
-   kicks the bus to 1.14 V, which adds 10 to 25 mV more. Cells of path 0 written 65, 85,
-   105 and 125 ns after reset hold 661, 645, 637 and 629 mV, where the buffer drove 623 to
-   625 mV. The floating bus of path 4 stays within 2 mV, and its enable pulls the bus down
-   to 0.40 V instead of up. The slow change after the output starts therefore appears to
-   come from the first rows written after reset settling to their levels, not from the
-   start of a signal. A tone that starts long after reset was not run to confirm it.
+   The levels were set in the write path, and the cause was the state of the store after
+   reset. Probes of the smoke deck at ff_hot_low (``signoff sim`` of a copy of the deck
+   that saves path 0's write bus, buffer nodes, row lines and all 16 cells, 2026-12-21)
+   showed every storage cell at 1.70 V at the operating point and until its row was
+   first written: no row was selected in reset, so nothing set the cells, and the
+   operating point put them at VDD. A cell keeps that level until its first write, up to
+   16 frames after reset. While a write bus floats between the end of its buffer's window
+   and the opening of its row switch (11.25 ns for path 0), its cells at 1.7 V leak into
+   it through their off lvt write switches, with 1.1 V across them, at ff and 85 °C.
+   Path 0's floating bus rose by 230 to 280 mV in the first two frames, when no row was
+   selected yet, and by 33, 28, 24 and 20 mV a frame at 92 to 152 ns, falling as more
+   cells were written. Its common mode, and the path's read level and gain with it, so
+   followed the number of cells still at VDD. Two runs of the same probe deck separated
+   the cause from the start of a signal:
 
-   A shared 90 Ω tail for the two amplifier halves, with a matching 12.4 kΩ under the VGO
-   diode, cut the output common-mode steps from 117 to 46 mV. The output path gains then
-   spread from 0.91 to 1.19, and the SNDR fell to 20.3 dB. The amplifier's HD3 also rose
-   from -56.4 to -48.6 dBc (frontend check at ff_hot_low), so the tail was not kept. The
-   cure belongs in the write path: the row switch must open while the buffer still drives
-   the bus, or the floating bus must hold its level, at this corner. The crossing_sndr row
-   of signoff/crossing.toml stays in signoff/pending.
+   ==============================================  ==============================
+   Run (ff_hot_low, 80 ns after the tone arrives)  SNDR
+   ==============================================  ==============================
+   Tone from 20 ns, as the smoke bench             27.85 dB
+   Tone from 120 ns                                34.10 dB
+   Tone from 20 ns, every cell set to 0.6 V (.ic)  40.97 dB
+   ==============================================  ==============================
+
+   So a tone that starts long after reset, as each burst of a repeater does, does not
+   show the error, and the first frames after reset do.
+
+   Three attempts were made. A shared 90 Ω tail for the two amplifier halves, with a
+   matching 12.4 kΩ under the VGO diode, cut the output common-mode steps from 117 to
+   46 mV, but the output path gains then spread from 0.91 to 1.19, the SNDR fell to
+   20.3 dB and the amplifier's HD3 rose from -56.4 to -48.6 dBc, so it was not kept. The
+   cure that was kept sets every cell in reset: the pointer logic selects every write row
+   while reset is held (the row latches are transparent in reset), and the clock
+   generator holds every buffer enable on in reset, so the buffers drive every cell of
+   their store to the bus level before the first sample. Its first form put a small gate
+   before each enable driver. That reversed the order of EN and ENB at each edge, and
+   the bus jumped by +18 mV when its buffer turned off, where it fell by 12 mV before: the
+   smoke SNDR was 30.97 dB at ff_hot_low with an output gain 1.6 dB above the kept form's. Each enable
+   driver is now a NAND (EN) or NOR (ENB) as strong as the plain driver, one gate from
+   its latch node as before. Their reset inputs first hung on the ring's own reset
+   lines, and the 216 µm of added gate slowed those lines so much that the ring left
+   reset with two tokens (CKL edges 2.5 ns apart). The drivers now take a reset copy of
+   their own through an inverter and two drivers. With that, every cell starts at the bus
+   level (541 mV at ff_hot_low), and the smoke bench gives 39.90 dB at ff_hot_low
+   (``signoff sim`` of signoff/crossing.toml) and 40.51 dB at tt (``signoff sim`` of
+   signoff/delayline.toml smoke --corner tt), both with the extracted bank. The crossing
+   row is met and left signoff/pending.
 
 False operating point at the crossings
    The figures in brackets come from runs that started from a false operating point: the

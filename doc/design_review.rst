@@ -258,12 +258,14 @@ the drawn bank.
      - At ff, 1.7 V and 85 °C the smoke SNDR was 27.8 dB with the extracted bank, from a
        slow transient in the first 100 ns after the tone reaches the output.
      - high
-     - Not mended. Probes put the error on the sum nodes: the first rows written after
-       reset hold levels set by a floating write bus that drifts while its row switch
-       stays closed. A shared tail for the output amplifier was tried and not kept. The
-       crossing keeps a project row in a configuration of its own.
-     - crossing_sndr in signoff/crossing.toml, in CI, listed in signoff/pending; design
-       notes, "Crossing at ff, 1.7 V and 85 °C"
+     - Mended. Probes found every storage cell at VDD after reset until its row was first
+       written; the cells leaked into the floating write bus through their off write
+       switches. The pointer logic now selects every write row in reset and the clock
+       generator holds every buffer on, so every cell starts at the bus level: 39.90 dB at
+       ff_hot_low. A shared tail for the output amplifier was tried first and not kept.
+       The crossing keeps a project row in a configuration of its own.
+     - crossing_sndr in signoff/crossing.toml, in CI; design notes, "Crossing at ff, 1.7 V
+       and 85 °C: cells that start at VDD"
    * - 32
      - On a fresh machine ``make sim`` stopped with "No module named 'scipy'", because only
        .ci/run installed the Python packages, and .ci/run did more than the README's test

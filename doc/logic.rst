@@ -22,10 +22,14 @@ until 1.25 ns into the next, so the clock-to-output delay must stay under
 Reset
 -----
 
-RSTN is asserted asynchronously and clears W, R and VALID at once. Its
-release passes through two flops on CKL. The clock ring is held while RSTN is
-low, so CKL starts only after release. The first two CKL edges then clear the
-synchroniser, the third writes row 0, and VALID rises on edge code + 2.
+RSTN is asserted asynchronously. It sets every bit of W and clears R and
+VALID at once. With every write row selected in reset, and the clock
+generator holding every buffer on, the buffers bring every cell of the store to
+the bus level, so no cell starts at a rail (design notes, "Crossing at ff,
+1.7 V and 85 °C: cells that start at VDD"). The release passes through two
+flops on CKL. The clock ring is held while RSTN is low, so CKL starts only
+after release. W stays all ones through the first two CKL edges, which clear
+the synchroniser, the third writes row 0, and VALID rises on edge code + 2.
 
 Ports
 -----
@@ -52,7 +56,7 @@ Ports
    * - ``write_row``
      - output
      - 16
-     - W, one-hot write row, zero in reset
+     - W, one-hot write row, all ones in reset
    * - ``read_row``
      - output
      - 16

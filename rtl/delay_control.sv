@@ -34,11 +34,13 @@ module delay_control (
 
   // Register every output so that rows change once, right after the edge.
   // The pointer resets to 15, so the first edge after release writes row 0.
+  // Every write row is selected in reset, while the clock generator holds the
+  // buffers on, so that every cell starts at the bus level.
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       pointer   <= 4'd15;
       frames    <= 5'd0;
-      write_row <= 16'd0;
+      write_row <= 16'hffff;
       read_row  <= 16'd0;
       valid     <= 1'b0;
     end else begin

@@ -88,14 +88,15 @@ while frame le 44
   let frame = frame + 1
 end
 
-* Check the swing and the delay from CKL to the first write row
+* Check the swing and the delay from CKL to the first rise of a write row after release,
+* W1 at the fourth edge, because every row rises in reset and W0 stays high through the third
 let half = level / 2
 let high_level = -99
 let low_level = -99
 let clock_to_row = -99
 meas tran high_level max v(w0) from=80n to=970n
 meas tran low_level min v(w0) from=80n to=970n
-meas tran clock_to_row trig v(ckl) val=$&half rise=3 targ v(w0) val=$&half rise=1
+meas tran clock_to_row trig v(ckl) val=$&half rise=4 targ v(w1) val=$&half rise=2
 if abs(high_level - level) gt 1e-3
   let mismatches = mismatches + 1
 end
@@ -105,7 +106,7 @@ end
 if abs(clock_to_row - 1.06e-9) gt 20e-12
   let mismatches = mismatches + 1
 end
-echo "vdd $supply: 44 frames, $&mismatches mismatches, W0 from $&low_level V to $&high_level V, CKL to W0 $&clock_to_row s"
+echo "vdd $supply: 44 frames, $&mismatches mismatches, W0 from $&low_level V to $&high_level V, CKL to W1 $&clock_to_row s"
 if mismatches gt 0
   quit 1
 end

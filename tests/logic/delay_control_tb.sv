@@ -114,7 +114,7 @@ module delay_control_tb;
     int          read_index;
 
     if (rst_n !== 1'b1 || frame == 0) begin
-      expect_equal("write_row", write_row, 16'd0);
+      expect_equal("write_row", write_row, 16'hffff);
       expect_equal("read_row", read_row, 16'd0);
       expect_equal("valid", {15'd0, valid}, 16'd0);
       return;

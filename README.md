@@ -161,7 +161,7 @@ the path and runs `make test`.
 
 ## Simulation rate and CI time
 
-The whole circuit has 3,178 MOSFET instances, under the 3,500 of the plan (the steering DAC and its cascode bias added 357 to the first cut's 2,821). The kit's
+The whole circuit has 3,178 MOSFET instances by the earlier count, and the clock generator's enable drivers, which hold the buffers on in reset, added 38 more, 3,216 in all, under the 3,500 of the plan (the steering DAC and its cascode bias added 357 to the first cut's 2,821). The kit's
 transistor model adds five internal nodes to every device, so the first cut already had
 about 15,700 equations, and 70 % of the time goes into loading the devices. A whole-circuit run holds
 about 2.0 GB and costs about 3.5 CPU seconds per simulated nanosecond alone on the
