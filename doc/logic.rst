@@ -136,8 +136,11 @@ root, ahead of the ``.include``, because ngspice keeps the first definition
 of a model. It releases RSTN, starts CKL with 100 ps edges, runs code 16,
 then code 3 and code 1, and compares W, R and VALID with the expected values
 10 ns after every edge for 44 frames. It also checks that W0 reaches the
-supply and measures the delay from CKL to W0. It exits with 1 on any
-mismatch. Run it from the project's root, once for each supply::
+supply and measures the delay from CKL to W1 at the fourth edge, the first
+row to rise after release. It exits with 1 on any mismatch. It reads 1.155 ns
+against its 1.06 ns, before and after every write row was selected in reset,
+and that miss is listed in signoff/pending. Run it from the project's root,
+once for each supply::
 
    ngspice -b -D supply=1.7 tests/cases/cosim_check.sp
 
