@@ -77,7 +77,7 @@ frame later.
 Performance
 -----------
 
-The figures come from the clean-clone CI run of commit 845e8b6. Whole-circuit figures use
+The figures come from the clean-clone CI run of commit c5c85ba. Whole-circuit figures use
 the extracted sampler bank and the schematics of the other blocks, without mismatch at the
 three corners and with three mismatch samples at tt. Limits are the specification's.
 
@@ -91,39 +91,39 @@ three corners and with three mismatch samples at tt. Limits are the specificatio
      - ff_hot
    * - Delay error at code 8 (ns)
      - ±0.5
-     - 0.012
-     - −0.001
-     - 0.022
+     - 0.011
+     - −0.009
+     - 0.018
    * - Delay error at code 16 (ns)
      - ±0.5
-     - 0.009
-     - −0.004
-     - 0.007
+     - 0.011
+     - −0.011
+     - 0.008
    * - Latency beyond code × 20 ns (ns)
      - at most 10
      - 1.49
-     - 1.59
+     - 1.60
      - 1.46
    * - SNDR, 46.875 MHz, code 1 (dB)
      - at least 30
-     - 39.9
-     - 41.2
-     - 37.3
+     - 40.8
+     - 39.8
+     - 41.8
    * - HD3, 46.875 MHz (dBc)
      - at most −42
-     - −46.6
      - −48.2
-     - −50.3
+     - −48.0
+     - −50.1
    * - Gain at 146.875 MHz re 21.875 MHz (dB)
      - at least −5
-     - −3.29
-     - −4.11
-     - −3.05
+     - −3.25
+     - −4.06
+     - −2.94
    * - Gain change, code 1 to 16, 96.875 MHz (dB)
      - ±0.5
      -
      -
-     - 0.051
+     - −0.123
    * - Input-referred noise, DC to 200 MHz, 85 °C (µV)
      - at most 500
      - 432
@@ -131,7 +131,7 @@ three corners and with three mismatch samples at tt. Limits are the specificatio
      - 442
    * - Supply power (mW)
      - at most 20
-     - 15.88
+     - 15.87
      -
      -
 
@@ -145,16 +145,17 @@ With mismatch at tt (three samples):
      - Samples 1, 2, 3
    * - Fs/8 spur before trim, 21.875 MHz (dBc)
      - printed
-     - −25.5, −23.9, −20.1
+     - −27.4, −22.2, −19.7
    * - Fs/8 spur after trim, 21.875 MHz (dBc)
      - at most −50
-     - −50.8, −48.9, −49.3
+     - −54.1, −48.3, −48.4
    * - SFDR after trim, 46.875 MHz (dB)
      - at least 50
-     - 36.6, 38.8, 33.6
+     - 36.7, 37.0, 37.1
 
 The spur after trim misses −50 dBc in samples 2 and 3, and the SFDR after trim misses 50 dB
-in every sample. The README lists every row with its status, and signoff/pending gives the
+in every sample. At ff, 1.7 V, 85 °C and fast passives, a crossing inside the specified range,
+the short run's SNDR is 39.9 dB (signoff/crossing.toml, same CI run). The README lists every row with its status, and signoff/pending gives the
 reason for each row not met.
 
 .. image:: img/delay_against_code.png
@@ -224,8 +225,8 @@ currents of a storage cell held at Vm plus and minus 50 mV, averaged over 16 fra
 with the write switches off. The jitter is the edge noise of the phase NAND and driver from
 .noise at their threshold, integrated from slew/(2π²·VDD) to 99 GHz and divided by the slew
 of the falling phase edge. It is an estimate, because ngspice has no periodic noise analysis.
-The figures below come from ``signoff sim`` of the model bench at each corner on the circuit
-of this release, and the transistor figures from the CI run named under Performance.
+The figures below, the model's and the transistors', come from the CI run named under
+Performance.
 
 .. list-table::
    :header-rows: 1
@@ -255,9 +256,9 @@ of this release, and the transistor figures from the CI run named under Performa
      - −2.53
      - −2.21
    * - Gain at 146.875 MHz re 21.875 MHz, transistors (dB)
-     - −3.29
-     - −4.11
-     - −3.05
+     - −3.25
+     - −4.06
+     - −2.94
    * - Gain change, code 1 to 16, model (dB)
      - 0.000
      - 0.000
@@ -265,29 +266,29 @@ of this release, and the transistor figures from the CI run named under Performa
    * - Gain change, code 1 to 16, transistors (dB)
      -
      -
-     - 0.051
+     - −0.123
    * - Jitter-limited SNR at 146.875 MHz, model (dB)
      - 76.2
      - 89.2
      - 74.4
    * - SNDR of the delayed 46.875 MHz tone, transistors (dB)
-     - 39.9
-     - 41.2
-     - 37.3
+     - 40.8
+     - 39.8
+     - 41.8
 
-The model's flatness is 0.8 to 1.6 dB less steep than the transistors', because the model
+The model's flatness is 0.7 to 1.5 dB less steep than the transistors', because the model
 holds only the hold and two poles and leaves out the settling of the later stages. Each held
 node leaks about 1.26 pA, almost all of it junction leakage that does not depend on the held
-level, so the model gives no gain change from code 1 to 16, and the 0.051 dB that the
+level, so the model gives no gain change from code 1 to 16, and the −0.123 dB that the
 transistors give at ff_hot comes from another cause. The jitter-limited SNR is 84 to 99 dB
 at 46.875 MHz, far above the SNDR of the delayed tone, so jitter does not limit the line.
 
 Power and area
 --------------
 
-The line draws 15.88 mW from 1.8 V at tt with a 46.875 MHz tone (smoke bench). The
+The line draws 15.87 mW from 1.8 V at tt with a 46.875 MHz tone (smoke bench). The
 benches do not separate the supply current by block. The drawn sampler bank covers
-325,460 µm², and the pointer logic 2,337 µm² of cells in a 6,247 µm² die on sky130hd. The
+325,460 µm², and the pointer logic 2,402 µm² of cells in a 6,316 µm² die on sky130hd. The
 other blocks are not drawn yet.
 
 .. image:: sampler_bank_layout.png

@@ -173,7 +173,10 @@ Trim short of -50 dBc, third attempt (open)
    commit 845e8b6 gives -50.8, -48.9 and -49.3 dBc after trim in samples 1 to 3, from -25.5,
    -23.9 and -20.1 dBc, with 0.42 to 0.63 mV rms left on the paths with the input shorted
    and the tone moving the path means by up to 2.2 mV, so two samples still miss by about
-   1 dB.
+   1 dB. The clean-clone CI run of commit c5c85ba, with every multi-finger device's mismatch
+   area and the cells set in reset, gives -54.1, -48.3 and -48.4 dBc from -27.4, -22.2 and
+   -19.7 dBc, with 0.52 to 0.65 mV rms left with the input shorted and the tones moving the
+   path means by up to 1.9 mV.
 
 False operating point in the trim runs
    Two of the three first-pass runs of the trim bench at tt began with IREF at 11 mV, the
@@ -243,6 +246,25 @@ Model from the bank block run
    the whole circuit), about as long as segment 3 beside it. Its written carrier was 78.7
    to 83.1 mV for the 100 mV peak input, and in sample 1 the tone moved the bank's path
    means from their shorted values by 0.04 to 0.33 mV at the write buses.
+
+   In the clean-clone CI run of commit c5c85ba (signoff's draws, extracted bank, tt) the
+   bench gave:
+
+   ======  ===========  ===========  ==========  ===============  ===========
+   Sample  Transistors  Model        Difference  Without loads    Correlation
+   ======  ===========  ===========  ==========  ===============  ===========
+   1       -27.38 dBc   -27.73 dBc   -0.36 dB    -4.06 dB         0.98
+   2       -22.17 dBc   -22.41 dBc   -0.24 dB    -3.64 dB         0.98
+   3       -19.69 dBc   -19.86 dBc   -0.17 dB    -7.24 dB         1.00
+   ======  ===========  ===========  ==========  ===============  ===========
+
+   Five device thresholds printed from both decks were equal in every sample, so
+   model_agreement is met in all three samples from the block run. The bank run took
+   676 to 712 s beside segment 3's 680 to 694 s. With every code at zero, the 21.875 MHz
+   tone moved the bank's path means at the output by 0.33, 0.41 and 0.41 mV rms and the
+   whole circuit's by 0.42, 0.48 and 0.37 mV rms in samples 1 to 3. The fitted trim steps
+   were 0.777, 0.528 and 0.818 mV per code and the output means with the input shorted
+   -11.43, -4.45 and +10.26 mV.
 
 Stage-2 settling row met with the changed bench
    The settling bench now raises its tone over one cycle, runs 35.9375 MHz instead of

@@ -32,51 +32,58 @@ extraction, with shields beside the DAC bias lines, and the other blocks as sche
 junction areas and estimated wire loads. The bias, logic and noise benches run on the
 schematics of their blocks (the noise bench takes the extracted bank). Limits are the
 specification's, except the rows marked as the project's own. Every figure comes from the
-clean-clone `.ci/run` of commit 845e8b6 (2026-12-21, 8 cores). Noise is an estimate from .noise and
+clean-clone `.ci/run` of commit c5c85ba (2026-12-21, 8 cores). Noise is an estimate from .noise and
 kT/C, because ngspice has no periodic noise analysis.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Delay at code 8, error (ns) | ±0.5 | 0.012 | −0.001 | 0.022 | met |
-| Delay at code 16, error (ns) | ±0.5 | 0.009 | −0.004 | 0.007 | met |
-| Latency, code-1 delay less 20 ns (ns) | ≤ 10 | 1.49 | 1.59 | 1.46 | met |
-| SNDR of the delayed 46.875 MHz tone (dB) | ≥ 30 | 39.9 | 41.2 | 37.3 | met |
-| SNDR, short run (dB) | ≥ 30 | 40.9 | | | met |
-| HD3 at 46.875 MHz (dBc) | ≤ −42 | −46.6 | −48.2 | −50.3 | met |
-| Gain at 146.875 MHz relative to 21.875 MHz (dB) | ≥ −5 | −3.29 | −4.11 | −3.05 | met |
-| Gain change, code 1 to 16, 96.875 MHz (dB) | ±0.5, stretch ±0.2 | | | 0.051 | met, and the stretch |
+| Delay at code 8, error (ns) | ±0.5 | 0.011 | −0.009 | 0.018 | met |
+| Delay at code 16, error (ns) | ±0.5 | 0.011 | −0.011 | 0.008 | met |
+| Latency, code-1 delay less 20 ns (ns) | ≤ 10 | 1.49 | 1.60 | 1.46 | met |
+| SNDR of the delayed 46.875 MHz tone (dB) | ≥ 30 | 40.8 | 39.8 | 41.8 | met |
+| SNDR, short run (dB) | ≥ 30 | 40.5 | | | met |
+| SNDR, short run, at ff, 1.7 V, 85 °C and fast passives (dB), project | ≥ 30 | 39.9 at that crossing (signoff/crossing.toml) | | | met |
+| HD3 at 46.875 MHz (dBc) | ≤ −42 | −48.2 | −48.0 | −50.1 | met |
+| Gain at 146.875 MHz relative to 21.875 MHz (dB) | ≥ −5 | −3.25 | −4.06 | −2.94 | met |
+| Gain change, code 1 to 16, 96.875 MHz (dB) | ±0.5, stretch ±0.2 | | | −0.123 | met, and the stretch |
 | Input-referred noise, DC to 200 MHz, 85 °C (µV) | ≤ 500 | 432 | 441 | 442 | met |
-| Supply power (mW) | ≤ 20 | 15.88 | | | met |
+| Supply power (mW) | ≤ 20 | 15.87 | | | met |
 | Common-mode loop phase margin (deg) | ≥ 45 | 88.6 | 88.6 | 90.5 | met |
 | Bias settling after the supply ramp (ns) | ≤ 1000 | 318 | 351 | 324 | met |
 | Failed checks of the logic testbench | 0 | 0 | | | met |
 | Unknown outputs after reset | 0 | 0 | | | met |
-| Worst slack, slow corner, 5 % derate (ns) | ≥ 0 | 0.308 | | | met |
-| Worst slack, fast corner, 5 % derate (ns) | ≥ 0 | 0.098 | | | met |
+| Worst slack, slow corner, 5 % derate (ns) | ≥ 0 | 0.597 | | | met |
+| Worst slack, fast corner, 5 % derate (ns) | ≥ 0 | 0.109 | | | met |
 | Routing and DRC violations | 0 | 0 | | | met |
-| Fs/8 spur after trim, 21.875 MHz, samples 1 to 3 (dBc) | ≤ −50 | −50.8, −48.9, −49.3 | | | pending, third attempt |
-| Fs/8 spur before trim, samples 1 to 3 (dBc) | printed | −25.5, −23.9, −20.1 | | | printed |
-| Model less transistor Fs/8 spur before trim, samples 1 to 3 (dB) | ±3 | 0.06, 0.26, 0.06 | | | met, but from the whole circuit's own offsets |
-| SFDR at 46.875 MHz after trim, samples 1 to 3 (dB) | ≥ 50, stretch | 36.6, 38.8, 33.6 | | | unmet, stretch |
-| SNDR of the trimmed 21.875 MHz tone under mismatch, samples 1 to 3 (dB), project | ≥ 30 | 25.5, 24.0, 22.4 | | | pending |
+| Fs/8 spur after trim, 21.875 MHz, samples 1 to 3 (dBc) | ≤ −50 | −54.1, −48.3, −48.4 | | | pending, third attempt |
+| Fs/8 spur before trim, samples 1 to 3 (dBc) | printed | −27.4, −22.2, −19.7 | | | printed |
+| Model less transistor Fs/8 spur before trim, samples 1 to 3 (dB) | ±3 | −0.36, −0.24, −0.17 | | | met, from the bank block run |
+| SFDR at 46.875 MHz after trim, samples 1 to 3 (dB) | ≥ 50, stretch | 36.7, 37.0, 37.1 | | | unmet, stretch |
+| SNDR of the trimmed 21.875 MHz tone under mismatch, samples 1 to 3 (dB), project | ≥ 30 | 25.2, 25.3, 25.2 | | | pending |
 | Draw comparison misses, samples 1 to 3, project, stretch | 0 | 0, 0, 0 | | | met, stretch |
-| Code-16 output onset error (ns), project | ±5 | | | 0.254 | met |
-| Largest path error, filled rows, 35.9375 MHz (%), project | ≤ 1 | | 0.726 | | met |
+| Code-16 output onset error (ns), project | ±5 | | | 0.267 | met |
+| Largest path error, filled rows, 35.9375 MHz (%), project | ≤ 1 | | 0.971 | | met |
 | Token count error after a reset release at any clock phase, project | ≤ 0.25 | 0.004 | 0.011 | 0.002 | met |
-| Trim crosstalk between paths (LSB), project | ≤ 0.1 | 4.33 | 28.4 | 0.375 | pending |
-| Smallest trim step across the major carries (LSB), project | ≥ 0 | 0.020 | −0.074 | 0.875 | pending |
+| Trim crosstalk between paths (LSB), project | ≤ 0.1 | 4.36 | 28.5 | 0.430 | pending |
+| Smallest trim step across the major carries (LSB), project | ≥ 0 | 0.052 | −0.047 | 0.907 | pending |
 | Slowest track time constant, bank alone (ns), project | ≤ 0.25 | 0.176 | 0.237 | 0.145 | met (sampler_bank configuration) |
 
-The two-pass trim takes the Fs/8 spur to −50.8 dBc in sample 1 but only to −48.9 and −49.3
+The two-pass trim takes the Fs/8 spur to −54.1 dBc in sample 1 but only to −48.3 and −48.4
 dBc in samples 2 and 3, so the row stays pending after three recorded attempts. With the
-input shorted it leaves 0.42 to 0.63 mV rms on the paths, and the 21.875 MHz tone moves the
-path means by up to 2.2 mV from their shorted values, which a trim with the input shorted
-cannot remove (design notes, "Trim short of -50 dBc, third attempt"). The per-cell read
-inverter offsets repeat every 128 samples, which the per-path trim cannot remove, and hold
-the SNDR of the trimmed tone near 24 dB under mismatch. The model agreement is met, but it
-feeds the model with the whole circuit's own shorted offsets, so it checks only the spur
-arithmetic. A DC bench of the blocks with the same draws gives offsets that do not follow
-the running circuit's (design notes, "Path offsets are not DC offsets").
+input shorted it leaves 0.52 to 0.65 mV rms on the paths, and the tones move the path means
+by up to 1.9 mV from their shorted values, which a trim with the input shorted cannot remove
+(design notes, "Trim short of -50 dBc, third attempt"). The per-cell read inverter offsets
+repeat every 128 samples, which the per-path trim cannot remove, and hold the SNDR of the
+trimmed tone near 25 dB under mismatch. The model takes its path offsets from a block run of
+the running bank and the read-bus loads beside trim segment 3, on the same mismatch draws
+(five device thresholds printed from both decks, all equal), and its pre-trim spur lies
+within 0.36 dB of the whole circuit's in every sample; without the read-bus loads it would
+lie 3.6 to 7.2 dB off (design notes, "Model from the bank block run").
+The largest path error of the settling row reads 0.971 % against 1 % at ss_cold, up from
+0.726 % in the CI run of commit 845e8b6. The settling bench runs without mismatch, so the mismatch areas are
+not the cause; the read-bus loads in a block of their own, the cells set in reset and the
+enable drivers that hold the buffers on in reset are new since then, and they were not run
+apart.
 
 The extracted DAC misses both cross-path rows, where the schematic DAC meets them at every
 corner (0.016, 0.040 and 0.013 LSB of crosstalk, smallest steps 0.545, 0.402 and 0.648 LSB,
@@ -84,8 +91,8 @@ corner (0.016, 0.040 and 0.013 LSB of crosstalk, smallest steps 0.545, 0.402 and
 its sink drains onto NBT and its latch outputs onto the DAC nodes (design notes, "Trim pins
 coupled onto NBT in the drawn bank").
 
-The flow rows come from the pointer logic alone: 184 cells, 2,337 µm² of cells in a
-6,247 µm² die on sky130hd.
+The flow rows come from the pointer logic alone: 185 cells, 2,402 µm² of cells in a
+6,316 µm² die on sky130hd.
 
 ![Delay against code](doc/img/delay_against_code.png)
 
@@ -171,35 +178,45 @@ XSPICE's transient tolerance stays at 1: raising it moved the trim path offsets 
 the smoke SNDR by 0.8 dB in side-by-side runs (design notes, "Transient tolerance
 kept at 1").
 
-The clean-clone `.ci/run` of commit 845e8b6, on this machine (8 cores, 23 GB) with nothing
-else running, took 101 minutes (6,086 s) and ended with exit status 0. Its last signoff
-lines were `SIGNOFF OPEN delayline` (every open item is in signoff/pending) and
-`SIGNOFF PASS sampler_bank`. The specification aims at 30 minutes and sets a target of 75
-and a hard limit of 120, so the target is not met. The whole-circuit runs add up to about
-11.2 µs of simulation, more than half of it in the three trim samples. The trim bench counts
-its own ngspice CPU time, 7,068 to 7,131 CPU s a sample or 3.6 CPU s per simulated ns, so
-the whole is about 40,000 CPU seconds, about 84 minutes of all eight cores. With nine runs
-sharing eight cores, each run takes about 4.4 s of wall time per simulated ns. No row,
-corner or sample is dropped to save time. signoff starts the runs in the order of the rows,
-the locked rows first, so the project's settling and crosspath runs start only once a slot
-frees. The table gives each run's wall time. Only the trim bench prints its CPU seconds, so
-the other benches have no CPU figure. The runs took:
+The clean-clone `.ci/run` of commit c5c85ba, on this machine (8 cores, 23 GB) with nothing
+else running and an empty HOME, took 108 minutes (6,491 s) and ended with exit status 0. Its
+last signoff lines were `SIGNOFF OPEN delayline` (every open item is in signoff/pending),
+`SIGNOFF PASS sampler_bank` and `SIGNOFF PASS crossing`. That is over the 105 minutes that
+the project allows itself and under the hard limit of 120; the aim is 30. The machine's busy
+CPU time over the run, read from /proc/stat, was 44,889 CPU s, about 94 minutes of all eight
+cores. The three trim samples end at 82 minutes. signoff starts the runs in the order of the
+rows, the locked rows first, so the settling run started at 69 minutes and the three
+crosspath runs at 74 to 82 minutes, when slots freed, and they ended at 103 to 105 minutes;
+the faults took the last 4 minutes. Starting those runs earlier is the lever left. No row,
+corner or sample is dropped to save time.
 
-| Bench | Runs | Simulated time a run (ns) | Wall time a run (s) |
-|---|---|---|---|
-| cmloop | 3 | AC | 0 to 1 |
-| codegain | 1 | 562 | 2,029 |
-| crosspath | 3 | 432 | 1,125 to 1,189 |
-| delay | 3 | 615 | 2,449 to 2,500 |
-| flatness | 3 | 268 | 983 to 1,013 |
-| flow | 1 | OpenROAD | 139 |
-| logic | 1 | Icarus | 0 |
-| noise | 3 | .noise | 38 to 54 |
-| resetsweep | 3 | 430 | 94 to 108 |
-| settling | 1 | 562 | 2,074 |
-| smoke | 1 | 172 | 646 |
-| startup | 3 | 1,200 | 2 to 3 |
-| trim | 3 | 505, 425, 145, 425, 485 | 4,499 to 4,501 |
+The benches that run ngspice through scripts/run_deck.py, the trim bench and the model bench
+print their own CPU seconds. The others (cmloop, crosspath, resetsweep, startup, noise,
+bank_track) print none, so the table gives their wall time, each a single-threaded ngspice
+process that mostly had a core of its own. The runs took:
+
+| Bench | Runs | Simulated time a run (ns) | CPU a run (s) | Wall time a run (s) |
+|---|---|---|---|---|
+| trim, 5 segments and the bank block run | 3 | 505, 425, 145, 425, 485; bank 475 | 7,997 to 8,049 | 4,828 to 4,890 |
+| delay | 3 | 615 | 2,286 to 2,377 | 2,636 to 2,744 |
+| codegain | 1 | 562 | 1,935 | 2,054 |
+| settling | 1 | 562 | 1,982 | 2,049 |
+| flatness | 3 | 268 | 895 to 925 | 1,011 to 1,059 |
+| smoke | 1 | 172 | 605 | 695 |
+| smoke at ff_hot_low (signoff/crossing.toml) | 1 | 172 | 620 | 725 |
+| crosspath | 3 | 432 | not printed | 1,229 to 1,389 |
+| resetsweep | 3 | 430 | not printed | 88 to 103 |
+| noise | 3 | .noise | not printed | 40 to 70 |
+| model | 3 | block decks | 12.8 to 16.5 | 12 to 15 |
+| bank_track (signoff/sampler_bank.toml) | 3 | bank alone | not printed | 148 to 466 |
+| startup | 3 | 1,200 | not printed | 2 to 3 |
+| cmloop | 3 | AC | not printed | 0 to 1 |
+| flow | 1 | OpenROAD | not printed | 158 |
+| logic | 1 | Icarus | not printed | 1 |
+
+The wall times come from the files of each run's folder in build/signoff. The faults took
+212 s in signoff/delayline.toml, and the sampler bank's DRC, LVS and extraction ran beside
+the whole-circuit runs.
 
 Every whole-circuit run solves its operating point without device bypass and runs its
 transient with bypass. A run whose initial solution still shows the false operating point
