@@ -130,8 +130,9 @@ xpg7 q7 ckp P7B VDD VSS cg_nandx
 xpd7 P7B P7 VDD VSS cg_drv
 
 * row latch clocks and the logic clock, on gates of their own
-* Both row latch clocks stay high in reset, so every latch takes the all-zero ROW, no read
-* inverter is on and the sum nodes sit at Vm when the output coupling capacitors are released.
+* Both row latch clocks stay high in reset, so every latch takes ROW as the logic holds it in
+* reset: every write row on and every read row off, so no read inverter is on and the sum
+* nodes sit at Vm when the output coupling capacitors are released.
 xgcka q4 ckp ckaa VDD VSS cg_nand
 xacka ckaa ckao VDD VSS cg_inv
 xrcka ckao rst ckan VDD VSS cg_nor

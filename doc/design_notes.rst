@@ -84,7 +84,9 @@ Output amplifier driven out of its operating point at reset release
    capacitors, and the amplifier recovered with its 100 ns gate time constant. The first
    whole-circuit run at tt gave a gain of -26 dB. Both row latch clocks are now held high
    while the retimed reset is active, so every latch takes the all-zero ROW of the logic in
-   reset and the sum nodes sit at Vm when RSTN rises.
+   reset and the sum nodes sit at Vm when RSTN rises. (The write rows are now all ones in
+   reset and the read rows still all zero; see "Crossing at ff, 1.7 V and 85 °C: cells
+   that start at VDD".)
 
 Time reversal in the Icarus bridge
    With the row latches working, the first whole-circuit runs stopped with "time reversal in
