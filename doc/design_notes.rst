@@ -531,6 +531,24 @@ Crossing at ff, 1.7 V and 85 °C: cells that start at VDD
    signoff/delayline.toml smoke --corner tt), both with the extracted bank. The crossing
    row is met and left signoff/pending.
 
+Settling row near its limit
+   The settling row's largest path error at ss_cold (filled rows, 35.9375 MHz, at most 1 %)
+   read 0.726 % in the clean-clone CI run of commit 845e8b6 and 0.971 % in that of commit
+   c5c85ba. The bench has no mismatch. A ``signoff sim`` of the bench at ss_cold on commit
+   bb81584 with the clock generator and pointer logic of commit 4ad824e, so without the
+   cells set in reset, gave 0.820 %. The path errors in per cent were:
+
+   ==========================  ====  ====  ====  ====  ====  ====  ====  ====
+   Run                         0     1     2     3     4     5     6     7
+   ==========================  ====  ====  ====  ====  ====  ====  ====  ====
+   Before the reset change     0.67  0.82  0.43  0.49  0.58  0.39  0.43  0.72
+   CI of c5c85ba               0.64  0.49  0.21  0.53  0.97  0.52  0.11  0.82
+   ==========================  ====  ====  ====  ====  ====  ====  ====  ====
+
+   The amplitudes rose from 191 to 194 mV to 196 to 199 mV. The errors moved in both
+   directions path by path, so the change reshuffled them rather than slowing every path,
+   and the row still holds with 0.03 % to spare. The cause was not found.
+
 False operating point at the crossings
    The figures in brackets come from runs that started from a false operating point: the
    dynamic gmin stepping failed, and true gmin stepping ended at a state with IREF at 3 mV,

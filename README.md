@@ -80,10 +80,11 @@ the running bank and the read-bus loads beside trim segment 3, on the same misma
 within 0.36 dB of the whole circuit's in every sample; without the read-bus loads it would
 lie 3.6 to 7.2 dB off (design notes, "Model from the bank block run").
 The largest path error of the settling row reads 0.971 % against 1 % at ss_cold, up from
-0.726 % in the CI run of commit 845e8b6. The settling bench runs without mismatch, so the mismatch areas are
-not the cause; the read-bus loads in a block of their own, the cells set in reset and the
-enable drivers that hold the buffers on in reset are new since then, and they were not run
-apart.
+0.726 % in the CI run of commit 845e8b6. The settling bench runs without mismatch, so the
+mismatch areas are not the cause. A `signoff sim` of the settling bench at ss_cold on this
+commit with the clock generator and pointer logic of commit 4ad824e, before the cells were
+set in reset, gave 0.820 % (path 1), so both the earlier changes and the reset change moved
+it (design notes, "Settling row near its limit").
 
 The extracted DAC misses both cross-path rows, where the schematic DAC meets them at every
 corner (0.016, 0.040 and 0.013 LSB of crosstalk, smallest steps 0.545, 0.402 and 0.648 LSB,
