@@ -183,16 +183,17 @@ xtd7b td7a td7b VDD VSS cg_inv
 xtg7 m0 td7b T7B VDD VSS cg_nandx
 xtv7 T7B T7 VDD VSS cg_drv
 
+* reset copies for the 16 enable drivers, so the ring's own reset lines keep their load
+* and the ring leaves reset with one token
+xre1 rst ren1 VDD VSS cg_inv
+xre2 ren1 enrst VDD VSS cg_drv
+xre3 enrst enrsn VDD VSS cg_drv
+
 * buffer enables, set as the group's row latch closes and reset
 * 1.25 ns before the path's sampler starts to track
 * Held on in reset, while every write row is selected, so the buffers bring every cell
 * to the bus level and no cell starts at a rail. Each driver is one gate from its latch
 * node, as the plain drivers were, so EN and ENB keep their order at every edge.
-* reset copies of their own for the 16 enable drivers, so the ring's reset lines keep their
-* load and the ring leaves reset with one token
-xre1 rst ren1 VDD VSS cg_inv
-xre2 ren1 enrst VDD VSS cg_drv
-xre3 enrst enrsn VDD VSS cg_drv
 xer0 q0 srb0 sr0 VDD VSS cg_nor
 xes0 q5 sr0 srb0 VDD VSS cg_nor
 xed0 srb0 enrsn EN0 VDD VSS cg_nandd

@@ -71,8 +71,8 @@ While RSTN is low, every write row is selected and every buffer is on, so every 
 store takes the bus level. Hold RSTN low until the bias has settled, and for at least 100 ns:
 a buffer loaded by its 16 cells has a time constant of about 18 ns at ss_cold (16 times its
 1.1 ns with one cell, an estimate, not simulated). The benches start in reset at the
-operating point, where the cells already sit at the bus level. After reset, VALID rises at the third CKL edge and the first valid output follows one
-frame later.
+operating point, where the cells already sit at the bus level. After reset, VALID rises at
+the third CKL edge and the first valid output follows one frame later.
 
 Performance
 -----------
@@ -154,9 +154,9 @@ With mismatch at tt (three samples):
      - 36.7, 37.0, 37.1
 
 The spur after trim misses −50 dBc in samples 2 and 3, and the SFDR after trim misses 50 dB
-in every sample. At ff, 1.7 V, 85 °C and fast passives, a crossing inside the specified range,
-the short run's SNDR is 39.9 dB (signoff/crossing.toml, same CI run). The README lists every row with its status, and signoff/pending gives the
-reason for each row not met.
+in every sample. At ff, 1.7 V, 85 °C and fast passives, a crossing inside the specified
+range, the short run's SNDR is 39.9 dB (signoff/crossing.toml, same CI run). The README
+lists every row with its status, and signoff/pending gives the reason for each row not met.
 
 .. image:: img/delay_against_code.png
 
