@@ -2,10 +2,10 @@ sugarcap_delayline datasheet
 ============================
 
 sugarcap_delayline delays a 10 to 150 MHz differential IF signal by code × 20 ns (code 1 to
-16) plus a fixed latency of about 1.5 ns. It is meant for the IF path of a full-duplex
-repeater chip in SKY130 at 1.8 V, where it holds the transmit echo off the receiver. The delay
-is set by counting 20 ns frames of the 400 MHz clock, so it does not drift with process,
-supply or temperature.
+16) plus a latency of about 1.5 ns at 46.875 MHz. It is meant for the IF path of a
+full-duplex repeater chip in SKY130 at 1.8 V, where it holds the transmit echo off the
+receiver. The delay is set by counting 20 ns frames of the 400 MHz clock, so it does not
+drift with process, supply or temperature.
 
 Design
 ------
@@ -134,6 +134,11 @@ three corners and with three mismatch samples at tt. Limits are the specificatio
      - 15.87
      -
      -
+
+The latency is timed at the instant each held output sample is read, 0.5 ns after the clock
+edge that ends its slot, near the end of its 2.5 ns hold. The continuous output that the next
+stage receives is earlier by up to half a hold, and the phase lead of the coupling capacitors
+shortens the latency toward the low end of the band.
 
 With mismatch at tt (three samples):
 

@@ -382,26 +382,26 @@ a 100 kΩ gate resistor from a VGO that now carries 56 µA, still moving in the 
 window; its gate and output were not probed. The CI run of c7e3e99, with both changes,
 gave:
 
-================================================  ==============================  ========
-Figure                                            Value                           Bench
-================================================  ==============================  ========
-Delay errors at codes 8 and 16, three corners     within ±0.04 ns                 delay
-Latency, tt, ss_cold, ff_hot                      1.43, 1.51, 1.40 ns             delay
-SNDR, tt, ss_cold, ff_hot                         39.5, 36.8, 37.1 dB             delay
-HD3, tt, ss_cold, ff_hot                          -47.5, -49.2, -49.0 dBc         delay
-Flatness, tt, ss_cold, ff_hot                     -2.95, -3.64, -2.89 dB          flatness
-Smoke SNDR and power, tt                          39.8 dB, 19.02 mW               smoke
-Gain change, code 1 to 16, ff_hot                 0.60 dB (limit ±0.5)            codegain
-Code-16 onset error, ff_hot                       0.17 ns                         codegain
-Bias settling, tt, ss_cold, ff_hot                336, 324, 342 ns                startup
-Spur after trim, samples 1 to 3                   -42.1, -43.2, -49.1 dBc         trim
-Spur before trim, samples 1 to 3                  -26.9, -23.9, -27.8 dBc         trim
-Model less transistors, samples 1 to 3            0.31, -0.36, 0.03 dB            trim
-SFDR after trim, samples 1 to 3                   37.7, 36.2, 34.6 dB             trim
-Trimmed SNDR under mismatch, samples 1 to 3       24.9, 25.1, 23.1 dB             trim
-Shorted residue after trim, samples 1 to 3        0.63, 0.90, 0.46 mV rms         trim
-Trim crosstalk, tt, ss_cold, ff_hot, reltol 1e-4  0.17, 0.096, 0.19 LSB (max 0.1) crosspath
-================================================  ==============================  ========
+================================================  ================================  =========
+Figure                                            Value                             Bench
+================================================  ================================  =========
+Delay errors at codes 8 and 16, three corners     within ±0.04 ns                   delay
+Latency, tt, ss_cold, ff_hot                      1.43, 1.51, 1.40 ns               delay
+SNDR, tt, ss_cold, ff_hot                         39.5, 36.8, 37.1 dB               delay
+HD3, tt, ss_cold, ff_hot                          -47.5, -49.2, -49.0 dBc           delay
+Flatness, tt, ss_cold, ff_hot                     -2.95, -3.64, -2.89 dB            flatness
+Smoke SNDR and power, tt                          39.8 dB, 19.02 mW                 smoke
+Gain change, code 1 to 16, ff_hot                 0.60 dB (limit ±0.5)              codegain
+Code-16 onset error, ff_hot                       0.17 ns                           codegain
+Bias settling, tt, ss_cold, ff_hot                336, 324, 342 ns                  startup
+Spur after trim, samples 1 to 3                   -42.1, -43.2, -49.1 dBc           trim
+Spur before trim, samples 1 to 3                  -26.9, -23.9, -27.8 dBc           trim
+Model less transistors, samples 1 to 3            0.31, -0.36, 0.03 dB              trim
+SFDR after trim, samples 1 to 3                   37.7, 36.2, 34.6 dB               trim
+Trimmed SNDR under mismatch, samples 1 to 3       24.9, 25.1, 23.1 dB               trim
+Shorted residue after trim, samples 1 to 3        0.63, 0.90, 0.46 mV rms           trim
+Trim crosstalk, tt, ss_cold, ff_hot, reltol 1e-4  0.17, 0.096, 0.19 LSB (max 0.1)   crosspath
+================================================  ================================  =========
 
 The amplifier alone (benches/frontend.sp behind the model header of each corner, bypass
 off) gave the same gain, a -3 dB frequency with the 700 Ω source of 553, 459 and 678 MHz at
@@ -751,7 +751,7 @@ Trim pins coupled onto NBT in the drawn bank (open)
 Stale cells in an incremental layout build
    A ``make layout`` after a change to the script shorted VDD, VSS and the inputs together,
    because Magic reloaded the saved cells of the last build and painted over them. The
-   script now deletes build/layout/*.mag before it draws. A clean build, as in CI, was not
+   script now deletes ``build/layout/*.mag`` before it draws. A clean build, as in CI, was not
    affected.
 
 Front end and bias

@@ -7,7 +7,7 @@ and 13 came from a second reading of the plan against the specification. Rows 14
 from a review of the first whole-circuit cut, its netlists, benches and runs. Rows 25 to 28
 came from the drawn bank and the crossed corners, and row 29 from the model bench. Rows 30
 to 37 came from a review of the drawn bank, the trim and the model after three landings with
-the drawn bank.
+the drawn bank, and row 38 from a reading of the documents against the delay bench.
 
 .. list-table::
    :header-rows: 1
@@ -27,7 +27,7 @@ the drawn bank.
        whole-circuit netlist and seed. Block runs give only gains, bandwidths and noise.
      - trim bench, model_agreement row, three samples
    * - 2
-     - Regular-Vt inverters at ss_cold need about 1.77 V for Vtn + |Vtp| and run
+     - Regular-Vt inverters at ss_cold need about 1.77 V for Vtn + \|Vtp\| and run
        subthreshold at 1.7 V, so the read bus settles in about 4 ns against a 2.5 ns slot.
      - high
      - Every inverter stage uses lvt devices, with the NMOS about five times the PMOS, so
@@ -318,3 +318,9 @@ the drawn bank.
        longer Newton solve and then source stepping as its restarts.
      - 54 decks at tt, ss_cold and ff_hot: 11 started false before, 0 after; design
        notes, "Operating point solved without device bypass"
+   * - 38
+     - The documents called the latency fixed and did not say that it is timed near the end
+       of each hold, at 46.875 MHz.
+     - low
+     - Both now say where and at which frequency it is timed.
+     - delay bench

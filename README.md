@@ -2,8 +2,8 @@
 
 sugarcap_delayline is a programmable true-time delay for the IF path of a full-duplex repeater
 chip, in SKY130 at 1.8 V. It delays a 10 to 150 MHz differential signal by code × 20 ns
-(code 1 to 16) plus a small fixed latency, so that the transmit echo is held off the receiver
-until the near reflections have passed. The delay is set only by counting 20 ns frames, so it
+(code 1 to 16) plus a small latency, so that the transmit echo is held off the receiver until
+the near reflections have passed. The delay is set only by counting 20 ns frames, so it
 does not drift with process, supply or temperature.
 
 The line is a time-interleaved, three-stage switched-capacitor delay at 400 MS/s. A
@@ -67,6 +67,11 @@ kT/C, because ngspice has no periodic noise analysis.
 | Trim crosstalk between paths (LSB), project | ≤ 0.1 | 4.36 | 28.5 | 0.430 | pending |
 | Smallest trim step across the major carries (LSB), project | ≥ 0 | 0.052 | −0.047 | 0.907 | pending |
 | Slowest track time constant, bank alone (ns), project | ≤ 0.25 | 0.176 | 0.237 | 0.145 | met (sampler_bank configuration) |
+
+The latency is timed at the instant each held output sample is read, 0.5 ns after the clock
+edge that ends its slot, near the end of its 2.5 ns hold. The continuous output that the next
+stage receives is earlier by up to half a hold, and the phase lead of the coupling capacitors
+shortens the latency toward the low end of the band.
 
 The two-pass trim takes the Fs/8 spur to −54.1 dBc in sample 1 but only to −48.3 and −48.4
 dBc in samples 2 and 3, so the row stays pending after three recorded attempts. With the
