@@ -751,8 +751,8 @@ Trim pins coupled onto NBT in the drawn bank (open)
 Stale cells in an incremental layout build
    A ``make layout`` after a change to the script shorted VDD, VSS and the inputs together,
    because Magic reloaded the saved cells of the last build and painted over them. The
-   script now deletes ``build/layout/*.mag`` before it draws. A clean build, as in CI, was not
-   affected.
+   script now deletes ``build/layout/*.mag`` before it draws. A clean build, as in CI, was
+   not affected.
 
 Front end and bias
 ------------------
