@@ -77,9 +77,11 @@ the third CKL edge and the first valid output follows one frame later.
 Performance
 -----------
 
-The figures come from the clean-clone CI run of commit c5c85ba. Whole-circuit figures use
-the extracted sampler bank and the schematics of the other blocks, without mismatch at the
-three corners and with three mismatch samples at tt. Limits are the specification's.
+The figures come from the clean-clone CI run of commit c5c85ba; the clean-clone CI run of
+commit 2f6ee5d, with the same devices, gave them again at the digits shown. Whole-circuit
+figures use the extracted sampler bank and the schematics of the other blocks, without
+mismatch at the three corners and with three mismatch samples at tt. Limits are the
+specification's.
 
 .. list-table::
    :header-rows: 1

@@ -296,10 +296,10 @@ the drawn bank, and row 38 from a reading of the documents against the delay ben
        eight busy cores, before any block run or crossing row.
      - high
      - The bank block runs fill the cores that segment 3 leaves idle, the crossing row
-       runs beside the trim chain, and the README gives each bench's CPU seconds. Not
-       closed: the clean-clone run of commit c5c85ba took 108 minutes against the 105
-       allowed, with about 44,900 busy CPU seconds, because the settling and crosspath
-       runs start only after the locked rows' runs.
+       runs beside the trim chain, and the README gives each bench's CPU seconds. The
+       clean-clone run of commit 2f6ee5d took 92 minutes; that of commit c5c85ba, with
+       the same devices, took 108 minutes, with slower trim samples and the settling and
+       crosspath runs started later.
      - clean-clone CI time and CPU seconds in the README
    * - 36
      - Seventeen multi-finger devices had m but no mult, so each drew the mismatch of a

@@ -32,8 +32,10 @@ extraction, with shields beside the DAC bias lines, and the other blocks as sche
 junction areas and estimated wire loads. The bias, logic and noise benches run on the
 schematics of their blocks (the noise bench takes the extracted bank). Limits are the
 specification's, except the rows marked as the project's own. Every figure comes from the
-clean-clone `.ci/run` of commit c5c85ba (2026-12-21, 8 cores). Noise is an estimate from .noise and
-kT/C, because ngspice has no periodic noise analysis.
+clean-clone `.ci/run` of commit c5c85ba (2026-12-21, 8 cores), and the clean-clone run of
+commit 2f6ee5d (2026-12-22), with the same devices, gave every figure of the table again at
+the digits shown (compared row by row with its signoff values). Noise is an estimate from
+.noise and kT/C, because ngspice has no periodic noise analysis.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -184,45 +186,48 @@ XSPICE's transient tolerance stays at 1: raising it moved the trim path offsets 
 the smoke SNDR by 0.8 dB in side-by-side runs (design notes, "Transient tolerance
 kept at 1").
 
-The clean-clone `.ci/run` of commit c5c85ba, on this machine (8 cores, 23 GB) with nothing
-else running and an empty HOME, took 108 minutes (6,491 s) and ended with exit status 0. Its
-last signoff lines were `SIGNOFF OPEN delayline` (every open item is in signoff/pending),
-`SIGNOFF PASS sampler_bank` and `SIGNOFF PASS crossing`. That is over the 105 minutes that
-the project allows itself and under the hard limit of 120; the aim is 30. The machine's busy
-CPU time over the run, read from /proc/stat, was 44,889 CPU s, about 94 minutes of all eight
-cores. The three trim samples end at 82 minutes. signoff starts the runs in the order of the
-rows, the locked rows first, so the settling run started at 69 minutes and the three
-crosspath runs at 74 to 82 minutes, when slots freed, and they ended at 103 to 105 minutes;
-the faults took the last 4 minutes. Starting those runs earlier is the lever left. No row,
-corner or sample is dropped to save time.
+The clean-clone `.ci/run` of commit 2f6ee5d, on this machine (8 cores, 23 GB) with nothing
+else running and an empty HOME, took 92 minutes (04:34:52 to 06:06:28 UTC; `make test`
+5,496 s) and ended with exit status 0. Its last signoff lines were `SIGNOFF OPEN delayline`
+(every open item is in signoff/pending), `SIGNOFF PASS sampler_bank` and `SIGNOFF PASS
+crossing`. That is within the 105 minutes that the project allows itself; the aim is 30. The
+trim samples and the delay runs started at once and the trim samples ended at 68 to 69
+minutes; the crossing's smoke run started at 25 minutes, the settling run at 58 and the
+crosspath runs at 59 and 68, and they ended at 79 to 89 minutes; the faults took the rest.
+The CPU seconds that the benches print add to about 32,900, and the benches that print none
+add about 4,800 s of wall time; the machine's busy CPU time was not read in this run. The
+clean-clone run of commit c5c85ba, with the same devices, took 108 minutes: its trim
+samples used about 8,000 CPU s each against about 6,700 here and ended at 82 minutes, and
+its settling and crosspath runs started at 69 to 82 minutes. Why the trim samples ran faster
+here was not looked into. No row, corner or sample is dropped to save time.
 
 The benches that run ngspice through scripts/run_deck.py, the trim bench and the model bench
 print their own CPU seconds. The others (cmloop, crosspath, resetsweep, startup, noise,
 bank_track) print none, so the table gives their wall time, each a single-threaded ngspice
-process that mostly had a core of its own. The runs took:
+process that mostly had a core of its own. The runs of commit 2f6ee5d took:
 
 | Bench | Runs | Simulated time a run (ns) | CPU a run (s) | Wall time a run (s) |
 |---|---|---|---|---|
-| trim, 5 segments and the bank block run | 3 | 505, 425, 145, 425, 485; bank 475 | 7,997 to 8,049 | 4,828 to 4,890 |
-| delay | 3 | 615 | 2,286 to 2,377 | 2,636 to 2,744 |
-| codegain | 1 | 562 | 1,935 | 2,054 |
-| settling | 1 | 562 | 1,982 | 2,049 |
-| flatness | 3 | 268 | 895 to 925 | 1,011 to 1,059 |
-| smoke | 1 | 172 | 605 | 695 |
-| smoke at ff_hot_low (signoff/crossing.toml) | 1 | 172 | 620 | 725 |
-| crosspath | 3 | 432 | not printed | 1,229 to 1,389 |
-| resetsweep | 3 | 430 | not printed | 88 to 103 |
-| noise | 3 | .noise | not printed | 40 to 70 |
-| model | 3 | block decks | 12.8 to 16.5 | 12 to 15 |
-| bank_track (signoff/sampler_bank.toml) | 3 | bank alone | not printed | 148 to 466 |
+| trim, 5 segments and the bank block run | 3 | 505, 425, 145, 425, 485; bank 475 | 6,639 to 6,775 | 4,052 to 4,112 |
+| delay | 3 | 615 | 1,662 to 1,842 | 1,915 to 2,125 |
+| codegain | 1 | 562 | 1,942 | 2,047 |
+| settling | 1 | 562 | 1,820 | 1,869 |
+| flatness | 3 | 268 | 886 to 901 | 995 to 1,019 |
+| smoke | 1 | 172 | 535 | 617 |
+| smoke at ff_hot_low (signoff/crossing.toml) | 1 | 172 | 461 | 539 |
+| crosspath | 3 | 432 | not printed | 1,181 to 1,199 |
+| resetsweep | 3 | 430 | not printed | 65 to 81 |
+| noise | 3 | .noise | not printed | 42 to 69 |
+| model | 3 | block decks | 10.6 to 18.0 | 10 to 16 |
+| bank_track (signoff/sampler_bank.toml) | 3 | bank alone | not printed | 183 to 292 |
 | startup | 3 | 1,200 | not printed | 2 to 3 |
 | cmloop | 3 | AC | not printed | 0 to 1 |
-| flow | 1 | OpenROAD | not printed | 158 |
-| logic | 1 | Icarus | not printed | 1 |
+| flow | 1 | OpenROAD | not printed | 127 |
+| logic | 1 | Icarus | not printed | under 1 |
 
 The wall times come from the files of each run's folder in build/signoff. The faults took
-212 s in signoff/delayline.toml, and the sampler bank's DRC, LVS and extraction ran beside
-the whole-circuit runs.
+145 s in signoff/delayline.toml and 17 s in signoff/sampler_bank.toml, and the sampler
+bank's DRC, LVS and extraction ran beside the whole-circuit runs.
 
 Every whole-circuit run solves its operating point without device bypass and runs its
 transient with bypass. A run whose initial solution still shows the false operating point
